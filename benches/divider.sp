@@ -1,0 +1,69 @@
+huitone divider, divide-by-four from the buffer outputs into the counter clock
+.include sg13g2_stdcell.spice
+
+* fin = 0 selects the idle case: no input, only the seeded noise
+.param vdd=1.2 vddd=1.2
+.param fin=2.45e9
+.param idle={fin <= 0 ? 1 : 0}
+.param tcycle={idle ? 1/2.45e9 : 1/fin}
+.param swing={idle ? 0 : 0.2}
+.param vcm={vdd - 0.25}
+.csparam fin={fin}
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vdivider vdd_div 0 {vdd}
+vdigital vddd 0 {vddd}
+vreference vref 0 {vdd}
+ireference vref iref 50u
+venable en_src 0 {vdd}
+renable en_src en 1k
+vtest tm_src 0 {vdd}
+rtest tm_src tm 1k
+
+* buffer outputs, 0.4 V peak differential behind 200 ohm per side
+vsig_p sig_p 0 dc {vcm} sin({vcm} {swing} {1/tcycle} 0 0 0)
+vsig_n sig_n 0 dc {vcm} sin({vcm} {swing} {1/tcycle} 0 0 180)
+* 2 mV rms per side, far above the buffer's own noise, starts a divider that
+* can run free; trrandom follows the run's seed where trnoise would not
+vnoise_p src_p sig_p dc 0 trrandom(2 50p 0 2m 0)
+vnoise_n src_n sig_n dc 0 trrandom(2 50p 0 2m 0)
+rsrc_p src_p outp 200
+rsrc_n src_n outn 200
+
+* mixer inputs and wire to the divider
+cmixer_p outp 0 100f
+cmixer_n outn 0 100f
+cwire_p outp 0 15f
+cwire_n outn 0 15f
+
+xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den vdd 0 huitone_bias
+xdivider outp outn idiv den divclk vdd_div 0 huitone_divider
+
+* counter clock input, a toggling flip-flop
+xcounter count_q count_qn divclk count_qn vddd vddd 0 sg13g2_dfrbp_1
+
+* settle 24 input cycles, then keep 64
+.tran {tcycle/50} {88*tcycle} {24*tcycle} {tcycle/40}
+
+* both stages start resolved, as a real part's mismatch would leave them;
+* clock noise alone never breaks the symmetry of a simulated latch
+.ic v(xdivider.s1_p)={vdd - 0.14} v(xdivider.s1_n)={vdd - 0.16} v(xdivider.s2_p)={vdd - 0.14} v(xdivider.s2_n)={vdd - 0.16}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(divclk) v(vddd) vdivider#branch
+run
+meas tran i_divider avg i(vdivider)
+let divider_ma = -1000*i_divider
+print divider_ma
+let vin = v(outp) - v(outn)
+let clock = v(divclk)
+let supply = v(vddd)
+let frequency = 0*vin + fin
+wrdata divider.dat vin clock frequency supply
+.endc
+
+.end

@@ -1,0 +1,69 @@
+huitone startup, enable to full tank amplitude from power-down and after short sleeps
+.include ../spice/huitone.sp
+
+.param vdd=1.2
+.param code=3 tune=0.1
+.param start_level=0 fall=1n rise=5n
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vreference vref 0 {vdd}
+ireference vref iref 50u
+
+* enable with 50 ps edges behind a driver's 1 kohm
+venable en_src 0 pwl(0 {start_level*vdd} {fall} {start_level*vdd} {fall+50p} 0 {rise} 0 {rise+50p} {vdd})
+renable en_src en 1k
+vtest tm_src 0 0
+rtest tm_src tm 1k
+vband0 band0_src 0 {vdd*(code-2*floor(code/2))}
+rband0 band0_src band0 1k
+vband1 band1_src 0 {vdd*floor(code/2)}
+rband1 band1_src band1 1k
+vtune tune_src 0 {tune}
+rtune tune_src vtune 1k
+
+xdut vdd 0 en tm band0 band1 vtune iref outp outn divclk huitone_analog
+
+* mixer inputs
+cmixer_p outp 0 100f
+cmixer_n outn 0 100f
+
+* transient simulation is noiseless, so the tank starts from 1 mV
+.ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* steady references from the enabled operating point, then wake-ups from
+* power-down, then sleeps of 10 ns, 150 ns and 2 us from the running state
+set files = ( steady_band3_vt0.1.txt steady_band0_vt1.0.txt startup_fresh_band3_vt0.1.txt startup_fresh_band0_vt1.0.txt startup_sleep10n.txt startup_sleep150n.txt startup_sleep2u.txt )
+set codes = ( 3 0 3 0 3 3 3 )
+set tunes = ( 0.1 1.0 0.1 1.0 0.1 0.1 0.1 )
+set starts = ( 1 1 0 0 1 1 1 )
+set falls = ( 1u 1u 1n 1n 100n 100n 100n )
+set rises = ( 2u 2u 5n 5n 110n 250n 2.1u )
+set stops = ( 40n 40n 560n 560n 665n 805n 2.655u )
+let index = 0
+foreach file $files
+  let index = index + 1
+  set i = "$&index"
+  alterparam code = $codes[$i]
+  alterparam tune = $tunes[$i]
+  alterparam start_level = $starts[$i]
+  alterparam fall = $falls[$i]
+  alterparam rise = $rises[$i]
+  reset
+
+  * envelope steps; the 50 ps ceiling lets the quiet sleep run fast
+  tran 15p $stops[$i] 0 50p
+
+  let tank = v(xdut.tank_p) - v(xdut.tank_n)
+  let filt = v(xdut.filt)
+  let tdiode = v(xdut.tdiode)
+  let fc = v(xdut.xbias.fc)
+  wrdata $file tank en filt tdiode fc
+end
+.endc
+.end

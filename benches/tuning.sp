@@ -1,0 +1,69 @@
+huitone tuning, whole macro enabled over band codes and vtune ends
+.include ../spice/huitone.sp
+
+.param vdd=1.2
+.param code=1 tune=0.55
+
+* supplies and reference
+vsupply vdd 0 {vdd}
+vreference vref 0 {vdd}
+ireference vref iref 50u
+
+* control pins behind a driver's 1 kohm
+venable en_src 0 {vdd}
+renable en_src en 1k
+vtest tm_src 0 0
+rtest tm_src tm 1k
+vband0 band0_src 0 {vdd*(code-2*floor(code/2))}
+rband0 band0_src band0 1k
+vband1 band1_src 0 {vdd*floor(code/2)}
+rband1 band1_src band1 1k
+vtune tune_src 0 {tune}
+rtune tune_src vtune 1k
+
+xdut vdd 0 en tm band0 band1 vtune iref outp outn divclk huitone_analog
+
+* mixer inputs
+cmixer_p outp 0 100f
+cmixer_n outn 0 100f
+
+* transient simulation is noiseless, so the tank starts from 1 mV
+.ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set files = ( tuning_band0_vt0.1.txt tuning_band0_vt1.0.txt tuning_band1_vt0.1.txt tuning_band1_vt1.0.txt tuning_band2_vt0.1.txt tuning_band2_vt1.0.txt tuning_band3_vt0.1.txt tuning_band3_vt1.0.txt tuning_band1_vt0.55.txt )
+set codes = ( 0 0 1 1 2 2 3 3 1 )
+set tunes = ( 0.1 1.0 0.1 1.0 0.1 1.0 0.1 1.0 0.55 )
+let index = 0
+foreach file $files
+  let index = index + 1
+  set i = "$&index"
+  alterparam code = $codes[$i]
+  alterparam tune = $tunes[$i]
+  reset
+
+  * 40 ns from the operating point, the last 20 ns kept
+  tran 4p 40n 20n
+
+  let tank_p = v(xdut.tank_p)
+  let tank_n = v(xdut.tank_n)
+  let cs = v(xdut.cs)
+  let idd = i(vsupply)
+  let vvar_p = v(xdut.vvar_p)
+  let vvar_n = v(xdut.vvar_n)
+  let plate_p_0 = v(xdut.xcore.xband0.plate_p)
+  let plate_n_0 = v(xdut.xcore.xband0.plate_n)
+  let gate_0 = v(band0)
+  let plate_p_1a = v(xdut.xcore.xband1a.plate_p)
+  let plate_n_1a = v(xdut.xcore.xband1a.plate_n)
+  let gate_1a = v(band1)
+  let plate_p_1b = v(xdut.xcore.xband1b.plate_p)
+  let plate_n_1b = v(xdut.xcore.xband1b.plate_n)
+  let gate_1b = v(band1)
+  wrdata $file tank_p tank_n cs outp outn idd vvar_p vvar_n vtune plate_p_0 plate_n_0 gate_0 plate_p_1a plate_n_1a gate_1a plate_p_1b plate_n_1b gate_1b
+end
+.endc
+.end
