@@ -34,6 +34,11 @@ cmixer_n outn 0 100f
 ctester_do tdo 0 2p
 ctester_valid tvalid 0 2p
 
+* seeded tank noise, 4kT/Rp with Rp of 300 ohm and a noise factor of 2, about
+* 10 pA/rtHz, as gaussian steps of 50 ps (10 GHz wide); without it a tank that
+* waits for its tail current starts only from round-off
+inoise xdut.xanalog.tank_p xdut.xanalog.tank_n dc 0 trrandom(2 50p 0 1.05u 0)
+
 .ic v(xdut.xanalog.tank_p)={vdd+0.5m} v(xdut.xanalog.tank_n)={vdd-0.5m}
 
 .control

@@ -28,6 +28,11 @@ xdut vdd 0 en tm band0 band1 vtune iref outp outn divclk huitone_analog
 cmixer_p outp 0 100f
 cmixer_n outn 0 100f
 
+* seeded tank noise, 4kT/Rp with Rp of 300 ohm and a noise factor of 2, about
+* 10 pA/rtHz, as gaussian steps of 50 ps (10 GHz wide); without it a tank that
+* waits for its tail current starts only from round-off
+inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 50p 0 1.05u 0)
+
 * transient simulation is noiseless, so the tank starts from 1 mV
 .ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
 

@@ -30,31 +30,33 @@ xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinv_den den denb vdd vss huitone_divider_inv
 
 * bias string
-xr_offset1 idiv tap_n vss rppd w=1u l=3.6u b=0
-xr_offset2 tap_n tap_low vss rppd w=1u l=3.6u b=0
-xr_cm tap_low vbn vss rppd w=1u l=5.6u b=0
+xr_offset1 idiv tap_two vss rppd w=1u l=2.5u b=0
+xr_offset1c tap_two tap_mid vss rppd w=1u l=1.8u b=0
+xr_offset1b tap_mid tap_n vss rppd w=1u l=0.7u b=0
+
+xr_cm tap_n vbn vss rppd w=1u l=9.2u b=0
 xdiode vbn vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xoff_vbn vbn denb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * first stage clock
-xcc1_p outp clk1_p cap_cmim w=12.9u l=12.9u
-xcc1_n outn clk1_n cap_cmim w=12.9u l=12.9u
+xcc1_p outp clk1_p cap_cmim w=18.3u l=18.3u
+xcc1_n outn clk1_n cap_cmim w=18.3u l=18.3u
 xrb1_p idiv clk1_p vss rhigh w=0.5u l=8u b=0
-xrb1_n tap_n clk1_n vss rhigh w=0.5u l=8u b=0
+xrb1_n tap_mid clk1_n vss rhigh w=0.5u l=8u b=0
 
 * first stage
-xmaster1 s1_n s1_p clk1_p clk1_n m1_p m1_n vbn vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=8u ngtrack=4 whold=8u nghold=4 lload=5.4u wtail=64u ngtail=16
-xslave1 m1_p m1_n clk1_n clk1_p s1_p s1_n vbn vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=8u ngtrack=4 whold=8u nghold=4 lload=5.4u wtail=64u ngtail=16
+xmaster1 s1_n s1_p clk1_p clk1_n m1_p m1_n vbn vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=8u ngtrack=4 whold=6u nghold=3 lload=4.3u wtail=96u ngtail=24
+xslave1 m1_p m1_n clk1_n clk1_p s1_p s1_n vbn vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=8u ngtrack=4 whold=12u nghold=6 lload=4.3u wtail=96u ngtail=24
 
 * second stage clock
-xcc2_p s1_p clk2_p cap_cmim w=12.9u l=12.9u
-xcc2_n s1_n clk2_n cap_cmim w=12.9u l=12.9u
+xcc2_p s1_p clk2_p cap_cmim w=18.3u l=18.3u
+xcc2_n s1_n clk2_n cap_cmim w=18.3u l=18.3u
 xrb2_p idiv clk2_p vss rhigh w=0.5u l=2u b=0
-xrb2_n tap_low clk2_n vss rhigh w=0.5u l=2u b=0
+xrb2_n tap_two clk2_n vss rhigh w=0.5u l=2u b=0
 
 * second stage
-xmaster2 s2_n s2_p clk2_p clk2_n m2_p m2_n vbn vdd vss huitone_cml_latch wclk=24u ngclk=12 wtrack=6u ngtrack=3 whold=6u nghold=3 lload=7.2u wtail=48u ngtail=12
-xslave2 m2_p m2_n clk2_n clk2_p s2_p s2_n vbn vdd vss huitone_cml_latch wclk=24u ngclk=12 wtrack=6u ngtrack=3 whold=6u nghold=3 lload=7.2u wtail=48u ngtail=12
+xmaster2 s2_n s2_p clk2_p clk2_n m2_p m2_n vbn vdd vss huitone_cml_latch wclk=48u ngclk=24 wtrack=6u ngtrack=3 whold=4u nghold=2 lload=9u wtail=32u ngtail=8
+xslave2 m2_p m2_n clk2_n clk2_p s2_p s2_n vbn vdd vss huitone_cml_latch wclk=48u ngclk=24 wtrack=6u ngtrack=3 whold=12u nghold=6 lload=9u wtail=32u ngtail=8
 
 * converter
 xconv_a mirror s2_p conv_tail vss sg13_lv_nmos w=3u l=0.13u ng=2
