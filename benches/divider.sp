@@ -37,7 +37,7 @@ cmixer_n outn 0 100f
 cwire_p outp 0 15f
 cwire_n outn 0 15f
 
-xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den vdd 0 huitone_bias
+xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en vdd 0 huitone_bias
 xdivider outp outn idiv den divclk vdd_div 0 huitone_divider
 
 * counter clock input, a toggling flip-flop

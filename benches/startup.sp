@@ -47,9 +47,9 @@ set files = ( steady_band3_vt0.1.txt steady_band0_vt1.0.txt startup_fresh_band3_
 set codes = ( 3 0 3 0 3 3 3 )
 set tunes = ( 0.1 1.0 0.1 1.0 0.1 0.1 0.1 )
 set starts = ( 1 1 0 0 1 1 1 )
-set falls = ( 1u 1u 1n 1n 100n 100n 100n )
-set rises = ( 2u 2u 5n 5n 110n 250n 2.1u )
-set stops = ( 40n 40n 560n 560n 665n 805n 2.655u )
+set falls = ( 1u 1u 1n 1n 60n 60n 60n )
+set rises = ( 2u 2u 5n 5n 70n 210n 2.06u )
+set stops = ( 40n 40n 560n 560n 625n 765n 2.615u )
 let index = 0
 foreach file $files
   let index = index + 1

@@ -3,10 +3,10 @@
 .include huitone_wires.sp
 
 .subckt huitone_analog vdd vss en tm band0 band1 vtune iref outp outn divclk
-xcore tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt vdd vss huitone_core
+xcore tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt tail_en vdd vss huitone_core
 xcoil tank_p tank_n vdd huitone_coil
 xtail tail cs huitone_tail_inductor
-xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den vdd vss huitone_bias
+xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en vdd vss huitone_bias
 xbuffer tank_p tank_n ibuf icm_buf outp outn vdd vss huitone_buffer
 xdivider outp outn idiv den divclk vdd vss huitone_divider
 xwires tank_p tank_n outp outn cs tail filt tdiode divclk vss huitone_wires

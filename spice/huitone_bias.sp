@@ -18,11 +18,12 @@ xp out in vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 xn out in vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 .ends huitone_inv_slow
 
-.subckt huitone_bias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den vdd vss
+.subckt huitone_bias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en vdd vss
 
 * enables
 xinv_en en enb vdd vss huitone_inv
 xinv_enb enb en_on vdd vss huitone_inv
+xinv_tail_enb enb tail_en vdd vss huitone_inv
 xnand_den en_on tm denb vdd vss huitone_nand
 xinv_den denb den vdd vss huitone_inv
 
@@ -121,4 +122,6 @@ xmp_tc_src ntail_copy pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmrep_pair icm_buf icm_buf rep_mid vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xmrep_tail rep_mid ntail_copy vss vss sg13_lv_nmos w=2.6u l=0.5u ng=1
 xcicm icm_buf vss cap_cmim w=20u l=20u
+* buffer gates to vss in power-down, so the pair and tail leak as a stack
+xmn_icm_off icm_buf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends huitone_bias

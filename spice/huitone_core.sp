@@ -15,7 +15,7 @@ xrplate_p plate_p plate_bias vss rhigh w=0.5u l=40u b=0
 xrplate_n plate_n plate_bias vss rhigh w=0.5u l=40u b=0
 .ends huitone_band_unit
 
-.subckt huitone_core tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt vdd vss
+.subckt huitone_core tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt tail_en vdd vss
 
 * cross-coupled pair, about 22 mS each at 2 mA
 xm1 tank_p tank_n cs vss sg13_lv_nmos w=64u l=0.13u ng=16
@@ -40,8 +40,13 @@ xcfix_b tank_n tank_p cap_cmim w=20.7u l=20.7u
 
 * tail mirror 1:40 at 4 mA, 7.5u x 0.5u fingers, interdigitated in layout;
 * 4 mA keeps the pair's drain-source peak under 1.5 V at ff_hot, band 0
-xmtd tdiode tdiode vss vss sg13_lv_nmos w=15u l=0.5u ng=2
-xmtail tail filt vss vss sg13_lv_nmos w=600u l=0.5u ng=80
+xmtd tdiode tdiode td_src vss sg13_lv_nmos w=15u l=0.5u ng=2
+xmtail tail filt tail_src vss sg13_lv_nmos w=600u l=0.5u ng=80
+* power-down switches under the mirror, 1:40 like the mirror so the ratio
+* holds; m_tail alone leaks 12 uA at ff_hot with its gate at vss, and the
+* stack of two off devices cuts that by more than ten, for 10 mV at 4 mA
+xtd_switch td_src tail_en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xtail_switch tail_src tail_en vss vss sg13_lv_nmos w=320u l=0.13u ng=80
 
 * c_tail, the tail noise shunt, 5 pF
 xctail_a tail vss cap_cmim w=40.8u l=40.8u

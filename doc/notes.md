@@ -6,6 +6,14 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **Tail off after a `uic` start.** A first core run with `uic` started every node at 0 V except the tank, so filt and the tail current were zero and nothing oscillated. Benches start from the operating point with `.ic` on the tank instead.
 - **Bands barely overlapped.** With vvar lowered to 0.75 V the varactor of 140 um swung each band by only 150 MHz, and adjacent bands overlapped by 14 to 21 MHz at tt. The varactor was widened to 200 um and the band unit trimmed to 0.42 pF, which gives overlaps of 87 to 97 MHz at tt over 2.23 to 2.81 GHz.
+- **Over the VDS range and short of coverage at ff_hot.** With 5 mA in the tail the pair's drain-source peak reached 1.61 V at ff_hot, band 0 (tuning bench, limit 1.5 V), and the band went up by 7% at the bottom, so the lowest frequency there was 2.397 GHz against the specification's 2.35 GHz. The tail is now 4 mA (mirror 1:40), the varactor 240 um with 6.7 pF coupling and the band unit 0.49 pF. At ss_hot and ff_hot the tuning bench then gave 2.066 to 2.731 GHz and 2.329 to 2.957 GHz, overlaps of at least 46 MHz, and a VDS peak of 1.37 V.
+- **Nominal setting above the band.** At tt the nominal setting (band 1, vtune 0.55 V) ran at 2.578 GHz against a limit of 2.55 GHz, because the varactor's transition sits near vtune = 0.4 V and 0.55 V is high in band 1. C_FIX was raised by 0.08 pF differential, which lowers every setting by about 2%.
+- **Tail mirror leaking in power-down.** With its gate at vss, the 600 um M_TAIL leaked 11.6 uA at ff_hot (power-down operating point), six times the specification's 2 uA for the whole macro. Power-down switches now sit under M_TAIL and M_TD in the same 1:40 ratio, driven by tail_en from the bias block. The stack of two off devices leaks 0.23 uA at ff_hot, and the switch drops about 10 mV at 4 mA.
+
+## Buffer
+
+- **Swing short at ss_hot.** With the smaller tank swing of a 4 mA tail, the buffer at 2.5 mA gave 391 mV peak differential at ss_hot, band 3 (limit 400 mV). The buffer now runs at 3 mA (tail 1:30) with 200 ohm loads.
+- **Buffer leaking in power-down.** The buffer tail leaked 0.76 uA at ff_hot, because icm_buf sat at 0.12 V with the replica off. An NMOS now pulls icm_buf to vss in power-down, and the pair and tail leak as a stack, 0.11 uA.
 
 ## Bias and fast charge
 
@@ -14,3 +22,15 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Varactor channels not restored at wake-up.** The 10 uA vvar leg had to charge both channels (about 5 pF each) through the bypass switches and reached only 0.15 V after 800 ns. A boosted copy of vvar, 20 times the current into a twentieth of the resistance, now charges the channels during the fast-charge pulse.
 - **vvar pulled down when the boost opened.** Switching a boost resistor onto vvar itself made vvar drop by about 0.1 V when its NMOS switch opened, because the resistor's own capacitance had to be charged from vvar. The boost now drives a node of its own (vvar_boost), and vvar is never switched.
 - **Bypass switch loading the tank.** A bare 10 um PMOS bypass loaded each tank node through the coupling capacitor, so the amplitude jumped by 13% when the fast-charge pulse ended, and its unequal conduction over the channel swing left the channel mean 90 mV low. A 5 kOhm rhigh in series with a smaller switch keeps the loading near 2% and the switch's nonlinearity out of the channel bias.
+- **Bypass switch nearly off.** With the coupling raised to 6.7 pF the channels charged at 20 uA, because the bypass PMOS with its well on vdd had a threshold that left it nearly off at 0.75 V. With its well on vvar_boost instead, the drain junction emptied the channels once the boost stopped (0.72 V down to 0.61 V in 75 ns). The well now sits on vvar, the boost is 40 times the vvar current into a fortieth of its resistance, and the series resistor is 2.5 kOhm. At tt the channels then reach 0.737 V by the end of the pulse, against 0.75 V for vvar.
+
+## Benches
+
+- **Start-up from round-off.** At ss_cold the tank did not start at band 3 within 560 ns of enable, and at band 0 only after 340 ns, although filt had settled by 200 ns. The 1 mV on the tank had died away while the tail current was still off, and a noiseless transient has nothing else to grow from. The startup and count benches now carry a seeded gaussian noise current across the tank, about 10 pA/rtHz, and ss_cold then settles within 197 ns.
+- **Filter error read during the switch's kick.** Read at the instant the fast-charge pulse falls, |tdiode - filt| was 64 mV at tt, because the opening switch kicks the small tdiode node while C_FILT hardly moves. The error is now read 20 ns later, once tdiode has recovered, which gives 3.0 mV at tt and 1.1 mV at ss_cold.
+
+## Counter logic
+
+- **LFSR never seeded in d_cosim.** tm is low from time zero, and Verilator fires an asynchronous reset only on an edge, so with divclk idle during reset the LFSR stayed at 0 and shifted out zeros. The library is built with `--x-initial-edge`, and the cosim test starts divclk 250 ns after tm rises so that this case stays covered.
+- **Library without a name.** vlnggen names its library after the first `.v` file it is given, so SystemVerilog sources gave a bare `.so`. `mk/cosim.mk` renames it.
+- **A one-bit read slip that hides.** Reading tdo one bit late gives the LFSR's previous state whenever its top bit is 0, which is only one count off. The decoder's tests for the sampling edge use a count of 241, where the slip lands far away.
