@@ -10,7 +10,7 @@ huitone divider, divide-by-four from the buffer outputs into the counter clock
 .param vcm={vdd - 0.25}
 .csparam fin={fin}
 
-* supplies and reference
+* supplies, the divider on its own for its current, and reference
 vsupply vdd 0 {vdd}
 vdivider vdd_div 0 {vdd}
 vdigital vddd 0 {vddd}
@@ -46,8 +46,8 @@ xcounter count_q count_qn divclk count_qn vddd vddd 0 sg13g2_dfrbp_1
 * settle 24 input cycles, then keep 64
 .tran {tcycle/50} {88*tcycle} {24*tcycle} {tcycle/40}
 
-* both stages start resolved, as a real part's mismatch would leave them;
-* clock noise alone never breaks the symmetry of a simulated latch
+* a 20 mV kick on both stages stands in for the mismatch of a real part,
+* because clock noise alone never breaks the symmetry of a simulated latch
 .ic v(xdivider.s1_p)={vdd - 0.14} v(xdivider.s1_n)={vdd - 0.16} v(xdivider.s2_p)={vdd - 0.14} v(xdivider.s2_n)={vdd - 0.16}
 
 .control

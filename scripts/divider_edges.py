@@ -1,5 +1,3 @@
-"""Edge check of the divider bench: prints errors = N, or idle_edges = N when the deck ran with no input."""
-
 import math
 import os
 import sys

@@ -36,17 +36,17 @@ xinv_den den denb vdd vss huitone_divider_inv
 xr_offset2 idiv bias2_n vss rppd w=1u l=2.5u b=0
 * 50 mV more to the first stage's low tap, 120 mV in all
 xr_offset1 bias2_n bias1_n vss rppd w=1u l=1.8u b=0
-* 2.8 kohm puts the clock common mode a tail saturation voltage above vbn
+* 2.6 kohm puts the clock common mode a tail saturation voltage above vbn
 xr_cm bias1_n vbn vss rppd w=1u l=9.9u b=0
 * 100 uA at 6 uA/um, moderate inversion for low tail saturation voltages
 xdiode vbn vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=4
 xoff_vbn vbn denb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * first stage clock
-* 1 pF, about twelve times the clock gates, so the buffer's swing reaches them
+* 1 pF, about ten times the clock gates, so the buffer's swing reaches them
 xcc1_p outp clk1_p cap_cmim w=25.8u l=25.8u
 xcc1_n outn clk1_n cap_cmim w=25.8u l=25.8u
-* 20 kohm feeds; clk1_p sits 120 mV above clk1_n, so with no input the
+* 26 kohm feeds; clk1_p sits 120 mV above clk1_n, so with no input the
 * master stays transparent and the slave holds instead of running free
 xrb1_p idiv clk1_p vss rhigh w=0.5u l=8u b=0
 xrb1_n bias1_n clk1_n vss rhigh w=0.5u l=8u b=0
@@ -59,7 +59,7 @@ xslave1 m1_p m1_n clk1_n clk1_p s1_p s1_n vbn vdd vss huitone_cml_latch wclk=32u
 
 * second stage clock
 * ac-coupled like the first stage, so it needs its own 70 mV offset to stay
-* still when the first stage stalls; 5 kohm feeds settle within 2 ns
+* still when the first stage stalls; 7 kohm feeds settle within 4 ns
 xcc2_p s1_p clk2_p cap_cmim w=18.3u l=18.3u
 xcc2_n s1_n clk2_n cap_cmim w=18.3u l=18.3u
 xrb2_p idiv clk2_p vss rhigh w=0.5u l=2u b=0
@@ -73,7 +73,10 @@ xslave2 m2_p m2_n clk2_n clk2_p s2_p s2_n vbn vdd vss huitone_cml_latch wclk=48u
 * unequal pair pulls conv low whenever the second stage rests balanced
 xconv_a mirror s2_p conv_tail vss sg13_lv_nmos w=3u l=0.13u ng=2
 xconv_b conv s2_n conv_tail vss sg13_lv_nmos w=5u l=0.13u ng=2
-xconv_tail conv_tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xconv_tail conv_tail vbn conv_foot vss sg13_lv_nmos w=32u l=0.5u ng=8
+* stacks a second off device under the tail, whose drain sits near vdd when
+* off, and cuts its leakage at ff_hot from 0.47 uA to 5 nA
+xconv_foot conv_foot den vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xload_a mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xload_b conv mirror vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 * off: mirror and conv both pulled to vdd, because the pair's gates sit at

@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "divider_edges.py"
-CASES = ROOT / "tests" / "cases"
+# the synthetic waveforms are written afresh on every run, so they go to a
+# scratch folder rather than into the tree
+CASES = Path(tempfile.mkdtemp(prefix="divider_cases_"))
 FREQUENCY = 2.45e9
 PERIOD = 1 / FREQUENCY
 SUPPLY = 1.2

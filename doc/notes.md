@@ -34,3 +34,15 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **LFSR never seeded in d_cosim.** tm is low from time zero, and Verilator fires an asynchronous reset only on an edge, so with divclk idle during reset the LFSR stayed at 0 and shifted out zeros. The library is built with `--x-initial-edge`, and the cosim test starts divclk 250 ns after tm rises so that this case stays covered.
 - **Library without a name.** vlnggen names its library after the first `.v` file it is given, so SystemVerilog sources gave a bare `.so`. `mk/cosim.mk` renames it.
 - **A one-bit read slip that hides.** Reading tdo one bit late gives the LFSR's previous state whenever its top bit is 0, which is only one count off. The decoder's tests for the sampling edge use a count of 241, where the slip lands far away.
+
+## Divider
+
+- **Latches that never resolved.** From the symmetric operating point the latches never left balance, because clock noise is common to both data halves. The bench gives both stages a 20 mV `.ic` kick, as a real part's mismatch would. A 300 mV kick was tried first and charged the second stage's coupling capacitors, which upset it for several ns.
+- **Latch loop gain under 1.** With 1 kOhm loads and 4 um pairs the loop gain was about 0.9 and the latches settled to balance. About 0.5 V of swing and wider pairs give gm R of about 2.
+- **No headroom for the three-level stack at ss_cold.** A variant without tails ran free at 3.3 GHz even with the offset and was dropped. The tails and clock pairs are wide and in moderate inversion, and the clock common mode comes from a resistor string above the idiv diode; the tail node sits at about 0.11 V at ss_cold.
+- **Offset too small to stall.** A 100 mV offset steers only 83% of the tail with 0.13 um clock devices, so a stalled divider kept a small limit cycle. The offset is 120 mV, and the master's hold pair is three quarters of the slave's.
+- **Second stage running free.** Being AC-coupled, the second stage needs an offset of its own once the first stalls. 50 mV still ran free at 360 MHz and 200 mV broke division at 2.9 GHz. It has 70 mV and a 1:3 hold ratio from master to slave.
+- **Clock swing lost at 2.9 GHz.** Behind 200 ohm the 0.4 V source gave only 0.27 V at the clock gates. The input coupling is now 1 pF.
+- **Slave that stopped tracking.** A slave hold pair wider than its track pair stopped tracking in the shallow clock phase under mismatch at tt, 2.7 GHz (2 of 20 samples). Slave hold and track are now equal (8 um).
+- **Converter low level near the inverter threshold.** The converter's low level of 0.3 to 0.6 V was close to the next inverter's threshold. A strong-PMOS first inverter (threshold 0.58 to 0.8 V) and an unequal pair (3 and 5 um), which pulls conv low when the second stage rests balanced, fix it.
+- **Converter current when off.** 0.4 mA flowed through the converter pair with den low, between a pulled-up mirror node and a pulled-down output. Both are now pulled up, and a den-gated device under the converter tail leaves 0.43 uA at ff_hot.
