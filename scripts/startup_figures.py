@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from waveform import WaveformError, crossings, frequency, half_cycle_peaks, read_table
+from waveform import WaveformError, report, crossings, frequency, half_cycle_peaks, read_table
 
 CASES = {
     "fresh_band3_vt0.1": "band3_vt0.1",
@@ -131,17 +131,7 @@ def figures(folder):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise WaveformError("SIGNOFF_DIR is not set")
-        found = figures(folder)
-    except WaveformError as error:
-        print(f"startup_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return report("startup_figures", lambda folder: figures(folder), arguments)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from waveform import WaveformError, crossings, frequency, read_table, time_mean
+from waveform import WaveformError, report, crossings, frequency, read_table, time_mean
 
 BAND_ENDS = [(band, vtune) for band in range(4) for vtune in ("0.1", "1.0")]
 NOMINAL = (1, "0.55")
@@ -110,17 +110,7 @@ def figures(folder, vdd):
 
 
 def main(arguments):
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise WaveformError("SIGNOFF_DIR is not set")
-        found = figures(folder, supply())
-    except WaveformError as error:
-        print(f"tuning_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return report("tuning_figures", lambda folder: figures(folder, supply()), arguments)
 
 
 if __name__ == "__main__":

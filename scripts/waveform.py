@@ -1,4 +1,6 @@
+import os
 import re
+import sys
 import warnings
 
 import numpy as np
@@ -130,3 +132,18 @@ def time_mean(time, signal):
     """Trapezoid mean over the samples, so that the simulator's uneven steps carry their own weight."""
     area = np.sum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))
     return area / (time[-1] - time[0])
+
+
+def report(program, compute, arguments):
+    """Print compute(folder)'s figures as 'name = value'; 1 on any fault of the waveforms."""
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise WaveformError("SIGNOFF_DIR is not set")
+        found = compute(folder)
+    except WaveformError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.7g}")
+    return 0

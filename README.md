@@ -42,6 +42,21 @@ All devices are sg13_lv, for 1.08 to 1.32 V and -40 to 85 C. The tank coil (2 nH
 | tclk | CMOS input | 40 MHz tester reference |
 | tdo, tvalid | CMOS output | the count, most significant bit first, valid on the rising edges of tclk while tvalid is high |
 
+## Blocks
+
+| block | file | ports (vdd and vss last) |
+|---|---|---|
+| core | `spice/huitone_core.sp` | tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt tail_en |
+| coil | `spice/huitone_coil.sp` | tank_p tank_n vdd |
+| tail inductor | `spice/huitone_tail_inductor.sp` | tail cs |
+| bias | `spice/huitone_bias.sp` | iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en |
+| buffer | `spice/huitone_buffer.sp` | tank_p tank_n ibuf icm_buf outp outn |
+| divider | `spice/huitone_divider.sp` | outp outn idiv den divclk |
+| counter | `rtl/huitone_count.sv` | tclk tm divclk tdo tvalid (logic on vddd, in d_cosim through Verilator) |
+| top | `spice/huitone.sp` | huitone_analog (the analog blocks and `spice/huitone_wires.sp`) and huitone (with the counter) |
+
+The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. The varactor channels are fed from vvar (0.75 V, 10 uA into 75 kOhm) through 1 MOhm each. At every wake-up a one-shot of about 300 ns closes S_FC across R_FILT and connects both channels, through 2.5 kOhm each, to vvar_boost, a copy of vvar at 40 times the current into a fortieth of the resistance. Power-down switches under the tail mirror keep the core's leakage at ff_hot to 0.23 uA. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
+
 ## Results
 
 RESULTS_TABLE
