@@ -46,7 +46,7 @@ xmp_buf_b ibuf pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmp_div_a idiv_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmp_div_b idiv_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmp_rep icm_buf pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-* 10 uA legs for vvar and vplate
+* 10 uA legs for vvar and vplate, vplate with 40 uA more below
 xmp_vvar vvar pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xmp_vplate vplate pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 
@@ -67,10 +67,16 @@ xmn_filt_off filt enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * near 0.6 V at ss_cold where a short transmission gate is nearly off
 xsfc_n tdiode fc filt vss sg13_lv_nmos w=20u l=1u ng=4
 xsfc_p tdiode fcb filt vdd sg13_lv_pmos w=40u l=1u ng=8
+* half-size dummy on filt takes back the channel charge that the nmos
+* leaves there as it opens, 6 mV at ff_hot without it
+xsfc_dummy filt fcb filt vss sg13_lv_nmos w=10u l=1u ng=2
 
-* one-shot, t_fc about 330 ns from 240 kohm and 2 pF
-xros en_on os vss rhigh w=0.5u l=40u b=1
-xcos os vss cap_cmim w=36.5u l=36.5u
+* one-shot, t_fc about 400 ns: a 5 uA mirror leg charges 3.3 pF to the slow
+* inverter's threshold near vdd/2, so the pulse follows the reference and
+* not rhigh; an rc one-shot spread from 175 ns at ff_hot to over 550 ns at
+* ss_cold
+xmp_os os pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xcos os vss cap_cmim w=46.9u l=46.9u
 * empties the timing capacitor within a few ns of en falling, so that a
 * short sleep still gives a full pulse at the next wake-up
 xmos_reset os enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -110,9 +116,12 @@ xsvar_n vvar_boost fcb bypass_n vvar sg13_lv_pmos w=10u l=0.13u ng=2
 xrbypass_p bypass_p vvar_p vss rhigh w=1u l=1.7u b=0
 xrbypass_n bypass_n vvar_n vss rhigh w=1u l=1.7u b=0
 
-* vplate, 10 uA into 60 kohm, about 0.6 V
-xrvplate vplate vss vss rhigh w=0.5u l=20u b=0
-xcvplate vplate vss cap_cmim w=20u l=20u
+* vplate, 50 uA into 12 kohm, about 0.6 V; stiff enough to charge the off
+* plates within about 100 ns of enable, because a plate left low lets the
+* tank swing forward-bias its switch and the amplitude creeps for microseconds
+xmp_vplate_b vplate pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xrvplate vplate vss vss rhigh w=1u l=8.4u b=0
+xcvplate vplate vss cap_cmim w=30u l=30u
 
 * buffer common mode: replica of the buffer pair at its current density
 * on a replica of its tail, sized 1.3 times wider so that it sits at the

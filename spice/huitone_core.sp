@@ -11,8 +11,9 @@ xswitch plate_p gate plate_n vss sg13_lv_nmos w=96u l=0.13u ng=24
 * switch stays under 1.65 V gate to drain; no dc current flows in either state
 xbias_p plate_bias gate vplate vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbias_n plate_bias gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrplate_p plate_p plate_bias vss rhigh w=0.5u l=40u b=0
-xrplate_n plate_n plate_bias vss rhigh w=0.5u l=40u b=0
+* 40 kohm charges a plate within about 40 ns and loads the tank by 0.4%
+xrplate_p plate_p plate_bias vss rhigh w=0.5u l=13.5u b=0
+xrplate_n plate_n plate_bias vss rhigh w=0.5u l=13.5u b=0
 .ends huitone_band_unit
 
 .subckt huitone_core tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt tail_en vdd vss

@@ -55,11 +55,37 @@ All devices are sg13_lv, for 1.08 to 1.32 V and -40 to 85 C. The tank coil (2 nH
 | counter | `rtl/huitone_count.sv` | tclk tm divclk tdo tvalid (logic on vddd, in d_cosim through Verilator) |
 | top | `spice/huitone.sp` | huitone_analog (the analog blocks and `spice/huitone_wires.sp`) and huitone (with the counter) |
 
-The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. The varactor channels are fed from vvar (0.75 V, 10 uA into 75 kOhm) through 1 MOhm each. At every wake-up a one-shot of about 300 ns closes S_FC across R_FILT and connects both channels, through 2.5 kOhm each, to vvar_boost, a copy of vvar at 40 times the current into a fortieth of the resistance. Power-down switches under the tail mirror keep the core's leakage at ff_hot to 0.23 uA. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
+The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. The varactor channels are fed from vvar (0.75 V, 10 uA into 75 kOhm) through 1 MOhm each. At every wake-up a one-shot of 315 to 351 ns (run B), timed by a 5 uA mirror of the reference into 3.3 pF, closes S_FC across R_FILT and connects both channels, through 2.5 kOhm each, to vvar_boost, a copy of vvar at 40 times the current into a fortieth of the resistance. Power-down switches under the tail mirror keep the core's leakage at ff_hot to 0.23 uA. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with the wire-load estimates of `spice/huitone_wires.sp`; no block is drawn or extracted yet. Each is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. Run A is `bash .ci/run` on a clean clone of commit 5217541, with `signoff run signoff/huitone.toml` inside it. Run B is `signoff sim signoff/huitone.toml startup --corner tt,ss_hot,ss_cold,ff_hot` on the present fast-charge one-shot, S_FC dummy and vplate leg, and run C is `signoff sim` of tuning at tt and ff_hot and of powerdown at ff_hot on the same netlist. Rows that no run in this table meets are listed in `signoff/pending`.
+
+| row | limit | worst | where | run |
+|---|---|---|---|---|
+| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | TT_NOM GHz | tt | C |
+| settings that oscillate | 8 | 8 | every corner | A |
+| lowest frequency reached | at most 2.35 GHz | 2.294 GHz | ff_hot | A |
+| highest frequency reached | at least 2.55 GHz | 2.663 GHz | ss_cold | A |
+| smallest band overlap | at least 0 MHz | 44.1 MHz | ff_hot | A |
+| start-up to within 10% of final amplitude | at most 500 ns | SU_SETTLE | SU_SETTLE_AT | B |
+| filt against tdiode when S_FC opens (project row) | at most 5 mV | SU_FILT | SU_FILT_AT | B |
+| frequency error 0.5 us after enable (project row) | at most 10 MHz | SU_FREQ | SU_FREQ_AT | B |
+| buffer output, peak differential | at least 400 mV | 440 mV | ss_hot | A |
+| enabled power, divider off | at most 14 mW | TT_POWER mW | tt | C |
+| power-down current | at most 2 uA | 1.94 uA | ff_hot | C |
+| divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner | A |
+| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 0 | ss_hot, ff_hot | A |
+| divider errors at 2.1 and 2.9 GHz (project row) | 0 | 0 | every corner | A |
+| divided-clock edges with no input (project row) | 0 | 0 | every corner | A |
+| count error, en and tm raised together | at most 1 count | 0.62 | ss_cold | A |
+| largest gate-source or gate-drain voltage of a tank device (project row) | at most 1.65 V | 1.34 V | ff_hot | A |
+| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.31 V | ff_hot | A |
+| model against transistors | at most 1% | not built | | |
+| logic bench, reset test, flow | 0 failures, no negative slack | not built | | |
+| phase noise at 1 MHz (stretch) | at most -112 dBc/Hz | not built | | |
+
+Both planted faults were caught in run A: a band unit's switch gate tied to band0 (band_overlap fails) and the first divider stage without its input offset (divider_idle fails). Run A missed the filt error (7.0 mV) and the frequency error at 0.5 us (10.07 MHz) at ff_hot, where the RC one-shot of that netlist gave only 175 ns. The present one-shot charges its capacitor from a mirror of the reference current, and run B is its result.
 
 ## Set-up
 
@@ -95,4 +121,4 @@ Two commands, from a clone on a machine with the tools below:
 
 ## CI time
 
-CI_TIME
+`bash .ci/run` took 38 minutes on 8 cores in run A (the installs, the Verilator build, 125 pytest tests in 18 s, then signoff). The startup and count benches set the time: about 30 and 25 minutes of one core at each corner, because the whole macro costs about 2.2 ms of CPU for each time step (measured on the first whole-macro start-up run, 49,817 steps in 110 s at tt). Both benches carry `minutes = 60`. The run takes about 300 minutes of CPU in all, so on a 2-core machine it would take about 2.5 hours, over the 2 hours that CI allows.
