@@ -63,16 +63,16 @@ Every figure below is from the schematic with the wire-load estimates of `spice/
 
 | row | limit | worst | where | run |
 |---|---|---|---|---|
-| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | TT_NOM GHz | tt | C |
+| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | 2.532 GHz | tt | C |
 | settings that oscillate | 8 | 8 | every corner | A |
 | lowest frequency reached | at most 2.35 GHz | 2.294 GHz | ff_hot | A |
 | highest frequency reached | at least 2.55 GHz | 2.663 GHz | ss_cold | A |
 | smallest band overlap | at least 0 MHz | 44.1 MHz | ff_hot | A |
-| start-up to within 10% of final amplitude | at most 500 ns | SU_SETTLE | SU_SETTLE_AT | B |
-| filt against tdiode when S_FC opens (project row) | at most 5 mV | SU_FILT | SU_FILT_AT | B |
-| frequency error 0.5 us after enable (project row) | at most 10 MHz | SU_FREQ | SU_FREQ_AT | B |
+| start-up to within 10% of final amplitude | at most 500 ns | 288 ns | ff_hot, band 0 | B |
+| filt against tdiode when S_FC opens (project row) | at most 5 mV | 1.74 mV | ff_hot | B |
+| frequency error 0.5 us after enable (project row) | at most 10 MHz | 8.80 MHz | ss_hot | B |
 | buffer output, peak differential | at least 400 mV | 440 mV | ss_hot | A |
-| enabled power, divider off | at most 14 mW | TT_POWER mW | tt | C |
+| enabled power, divider off | at most 14 mW | 9.24 mW | tt | C |
 | power-down current | at most 2 uA | 1.94 uA | ff_hot | C |
 | divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner | A |
 | divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 0 | ss_hot, ff_hot | A |
