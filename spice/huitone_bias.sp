@@ -71,10 +71,9 @@ xsfc_p tdiode fcb filt vdd sg13_lv_pmos w=40u l=1u ng=8
 * leaves there as it opens, 6 mV at ff_hot without it
 xsfc_dummy filt fcb filt vss sg13_lv_nmos w=10u l=1u ng=2
 
-* one-shot, t_fc about 400 ns: a 5 uA mirror leg charges 3.3 pF to the slow
-* inverter's threshold near vdd/2, so the pulse follows the reference and
-* not rhigh; an rc one-shot spread from 175 ns at ff_hot to over 550 ns at
-* ss_cold
+* one-shot, t_fc 290 to 350 ns over the corners: a 5 uA mirror leg charges
+* 3.3 pF to the slow inverter's threshold near vdd/2, so the pulse follows
+* the reference current rather than rhigh and the mim
 xmp_os os pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 xcos os vss cap_cmim w=46.9u l=46.9u
 * empties the timing capacitor within a few ns of en falling, so that a
