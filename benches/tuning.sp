@@ -27,13 +27,29 @@ xdut vdd 0 en tm band0 band1 vtune iref outp outn divclk huitone_analog
 cmixer_p outp 0 100f
 cmixer_n outn 0 100f
 
+* tail resonance: a unit current into cs, with the tank nodes held to vdd
+* only in the .ac, so that the pair shows its conductance and capacitance
+* at cs and not the coil's common-mode inductance behind its gates
+.param hold=0
+iprobe 0 xdut.cs dc 0 ac 1
+chold_p xdut.tank_p vdd {hold}
+chold_n xdut.tank_n vdd {hold}
+
 * transient simulation is noiseless, so the tank starts from 1 mV
 .ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
+
+* only what the script reads
+.save v(xdut.tank_p) v(xdut.tank_n) v(xdut.cs) v(outp) v(outn) i(vsupply)
+.save v(xdut.vvar_p) v(xdut.vvar_n) v(vtune) v(band0) v(band1)
+.save v(xdut.xcore.xband0.plate_p) v(xdut.xcore.xband0.plate_n)
+.save v(xdut.xcore.xband1a.plate_p) v(xdut.xcore.xband1a.plate_n)
+.save v(xdut.xcore.xband1b.plate_p) v(xdut.xcore.xband1b.plate_n)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
 set files = ( tuning_band0_vt0.1.txt tuning_band0_vt1.0.txt tuning_band1_vt0.1.txt tuning_band1_vt1.0.txt tuning_band2_vt0.1.txt tuning_band2_vt1.0.txt tuning_band3_vt0.1.txt tuning_band3_vt1.0.txt tuning_band1_vt0.55.txt )
 set codes = ( 0 0 1 1 2 2 3 3 1 )
 set tunes = ( 0.1 1.0 0.1 1.0 0.1 1.0 0.1 1.0 0.55 )
@@ -65,5 +81,17 @@ foreach file $files
   let gate_1b = v(band1)
   wrdata $file tank_p tank_n cs outp outn idd vvar_p vvar_n vtune plate_p_0 plate_n_0 gate_0 plate_p_1a plate_n_1a gate_1a plate_p_1b plate_n_1b gate_1b
 end
+
+* tail resonance at the nominal setting, from the operating point
+alterparam code=1
+alterparam tune=0.55
+alterparam hold=1u
+reset
+op
+ac lin 801 2g 10g
+let admittance = 1/v(xdut.cs)
+let y_real = real(admittance)
+let y_imag = imag(admittance)
+wrdata tuning_cs_ac.txt y_real y_imag
 .endc
 .end

@@ -71,6 +71,16 @@ def measure(path, vdd):
     }
 
 
+def tail_resonance_ghz(path):
+    # the susceptance at cs turns from inductive to capacitive at the tail resonance
+    table = read_table(path, ["y_real", "y_imag"])
+    rising = crossings(table["time"], table["y_imag"], 0.0)
+    if len(rising) != 1:
+        raise WaveformError(f"{path}: the susceptance at cs changes from inductive to capacitive "
+                            f"{len(rising)} times, not once")
+    return rising[0] / 1e9
+
+
 def overlap_mhz(ghz):
     pairs = []
     for band in range(3):
@@ -92,7 +102,10 @@ def figures(folder, vdd):
     running = [ghz[setting] for setting in BAND_ENDS if not math.isnan(ghz[setting])]
 
     found = {f"f_{label(*setting)}_ghz": ghz[setting] for setting in settings}
+    tail_ghz = tail_resonance_ghz(os.path.join(folder, "tuning_cs_ac.txt"))
     found.update({
+        "tail_resonance_ghz": tail_ghz,
+        "tail_ratio": tail_ghz / (2 * ghz[NOMINAL]),
         "osc_points": len(running),
         "f_low_ghz": min(running, default=math.nan),
         "f_high_ghz": max(running, default=math.nan),

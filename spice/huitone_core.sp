@@ -53,8 +53,9 @@ xtail_switch tail_src tail_en vss vss sg13_lv_nmos w=320u l=0.13u ng=80
 xctail_a tail vss cap_cmim w=40.8u l=40.8u
 xctail_b tail vss cap_cmim w=40.8u l=40.8u
 
-* mim at cs brings l_tail down to 3.5 nH for resonance at 4.9 ghz
-xccs cs vss cap_cmim w=8u l=8u
+* 0.25 pF at cs, larger than the pair's own source capacitance, so that the
+* tail resonance follows the mim rather than the pair's bias
+xccs cs vss cap_cmim w=12.9u l=12.9u
 
 * c_filt on the gate of m_tail, 20 pF
 xcfilt_a filt vss cap_cmim w=57.7u l=57.7u

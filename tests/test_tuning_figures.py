@@ -63,11 +63,23 @@ def write_setting(folder, setting, ghz=None, tank=0.5, buffer=0.6, current=7.5e-
     np.savetxt(folder / name(setting), table, fmt="%.9e", header=" ".join(columns), comments="")
 
 
+def write_tail(folder, resonance_ghz=5.0, sign=1):
+    # a parallel tank of 0.37 pF with 25 mS across it, as the .ac of cs reads it
+    frequency = np.linspace(2e9, 10e9, 801)
+    omega = 2 * np.pi * frequency
+    capacitance = 0.37e-12
+    inductance = 1 / ((2 * np.pi * resonance_ghz * 1e9) ** 2 * capacitance)
+    susceptance = sign * (omega * capacitance - 1 / (omega * inductance))
+    table = np.column_stack([frequency, np.full_like(frequency, 25e-3), susceptance])
+    np.savetxt(folder / "tuning_cs_ac.txt", table, fmt="%.9e", header="frequency y_real y_imag", comments="")
+
+
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nominal")
     for setting in SETTINGS:
         write_setting(folder, setting)
+    write_tail(folder)
     return folder
 
 
@@ -80,6 +92,7 @@ def write_all(nominal):
                 write_setting(folder, setting, **changes[setting])
             else:
                 shutil.copy(nominal / name(setting), folder)
+        shutil.copy(nominal / "tuning_cs_ac.txt", folder)
         return folder
     return write
 
@@ -245,6 +258,53 @@ def test_pair_stress_uses_the_tail_node(tmp_path, capsys, monkeypatch, write_all
     expected = VDD + 0.25 * abs(wave) + 0.4
     assert figures["stress_vds_v"] == pytest.approx(expected, abs=1e-6)
     assert figures["stress_oxide_v"] == pytest.approx(expected, abs=1e-6)
+
+
+# tail resonance
+
+def test_tail_resonance_of_a_known_tank(tmp_path, capsys, monkeypatch, write_all):
+    figures = measured(write_all(tmp_path), capsys, monkeypatch)
+    assert figures["tail_resonance_ghz"] == pytest.approx(5.0, abs=0.005)
+    assert figures["tail_ratio"] == pytest.approx(5.0 / (2 * 2.58), abs=0.002)
+
+
+@pytest.mark.parametrize("resonance", [4.2, 6.1])
+def test_tail_ratio_follows_the_resonance(tmp_path, capsys, monkeypatch, write_all, resonance):
+    write_all(tmp_path)
+    write_tail(tmp_path, resonance)
+    figures = measured(tmp_path, capsys, monkeypatch)
+    assert figures["tail_ratio"] == pytest.approx(resonance / 5.16, abs=0.002)
+
+
+def test_tail_susceptance_of_wrong_sign_fails(tmp_path, capsys, monkeypatch, write_all):
+    write_all(tmp_path)
+    write_tail(tmp_path, sign=-1)
+    code, message = run(tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert "tuning_cs_ac.txt" in message
+
+
+def test_tail_resonance_out_of_the_sweep_fails(tmp_path, capsys, monkeypatch, write_all):
+    write_all(tmp_path)
+    write_tail(tmp_path, 12.0)
+    code, message = run(tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert "0 times" in message
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_bad_tail_file_fails(tmp_path, capsys, monkeypatch, write_all, damage):
+    write_all(tmp_path)
+    path = tmp_path / "tuning_cs_ac.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 2)
+        path.write_text("\n".join(lines) + "\n")
+    code, message = run(tmp_path, capsys, monkeypatch)
+    assert code == 1
+    assert "tuning_cs_ac.txt" in message
 
 
 # bad input
