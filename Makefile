@@ -3,22 +3,28 @@ CONFIG := signoff/huitone.toml
 BENCHES := tuning startup powerdown divider count
 
 include mk/cosim.mk
+include mk/layout.mk
 
-.PHONY: all typical test unit signoff clean
+.PHONY: all typical test unit signoff crossings clean
 
-all: cosim
+all: cosim layout
 
 # the main job: every bench once at the typical corner
-typical: cosim
+typical: cosim layout
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
 unit: cosim
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
+
+# the shortest benches at the crossings, once outside CI
+CROSSINGS := signoff/crossings/huitone_crossings.toml
+crossings: cosim layout
+	signoff sim $(CROSSINGS) tuning powerdown divider --out build/crossings
 
 # project tests first, sign-off last, so its verdict is the closing line
 test: unit signoff
