@@ -13,6 +13,14 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Charge kick on filt.** When S_FC opened at ff_hot, the NMOS of the transmission gate left its channel charge on C_FILT and pulled filt 6 to 7 mV below tdiode (limit 5 mV). A half-size NMOS dummy on filt, driven by fcb, takes that charge back, and the error is now at most 1.74 mV (ff_hot).
 - **Amplitude creeping at band 0.** At ff_hot, band 0 the amplitude was still rising 475 ns after enable with filt settled. The off band plates charged from the 10 uA vplate leg through 118 kOhm, and a plate left low lets the tank swing forward-bias its switch's junctions. vplate is now 50 uA into 12 kOhm, and the plate resistors are 40 kOhm. The band 0 wake-up at ff_hot then settles within 288 ns, and the frequency error at 0.5 us is at most 8.8 MHz over the corners (startup bench, ss_hot).
 
+- **Tail filter above 2f0.** With an 8 um MIM at cs and 3.5 nH, cs held 0.19 to 0.22 pF and the tail resonated at 5.8 to 6.3 GHz at tt, above every 2f0 in band (4.7 to 5.1 GHz), so cs swung only 37 to 109 mV at 2f0. The MIM at cs is now 0.25 pF, which outweighs the pair's own source capacitance, and L_TAIL is 2.8 nH. The tuning bench's .ac of cs (tank nodes held to vdd, so that the coil's common-mode inductance behind the pair's gates stays out) puts the resonance at 5.054 GHz at tt and 5.247 GHz at ff_hot, 0.997 and 0.980 of twice the nominal frequency (schematic).
+
+## Layout
+
+- **Bias NMOS tied only through the substrate.** LVS refused the band units' bias NMOS sources, which reached vss only through their ties. A Metal4 vss trunk from the pair's ties, joined on metal to the switch row's vss bus past the cs MIM, now feeds them.
+- **Spaces beside wide lines.** Dummy gate straps (0.31 um) sat 0.21 um from 2 um drain buses, and a plate stack sat 0.21 um from a switch gate strap. The kit's deck did not flag the first (M1.e over a 2.6 um run); the project's own wide-metal check did. Bus offsets are now 0.22 um and the stack moved by 0.1 um.
+- **Tank top metal over the other node's strap.** A TopMetal1 bar over the opposite C_FIX strap gave 18.9 fF between the tank nodes. It was cut back to short links, which leaves 14.3 fF, of which 8 fF is the C_FIX plates' own edge capacitance.
+
 ## Buffer
 
 - **Swing short at ss_hot.** With the smaller tank swing of a 4 mA tail, the buffer at 2.5 mA gave 391 mV peak differential at ss_hot, band 3 (limit 400 mV). The buffer now runs at 3 mA (tail 1:30) with 200 ohm loads.
