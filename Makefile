@@ -7,23 +7,23 @@ include mk/layout.mk
 
 .PHONY: all typical test unit signoff crossings clean
 
-all: cosim layout
+all: cosim extract
 
 # the main job: every bench once at the typical corner
-typical: cosim layout
+typical: cosim extract
 	signoff sim $(CONFIG) $(BENCHES) --corner tt
 
 unit: cosim
 	python3 -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim extract
 	@for config in $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS)); do \
 		signoff run $$config || exit 1; \
 	done
 
 # the shortest benches at the crossings, once outside CI
 CROSSINGS := signoff/crossings/huitone_crossings.toml
-crossings: cosim layout
+crossings: cosim extract
 	signoff sim $(CROSSINGS) tuning powerdown divider --out build/crossings
 
 # project tests first, sign-off last, so its verdict is the closing line

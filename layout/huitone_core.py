@@ -300,11 +300,13 @@ for net, x in TRUNKS.items():
 
 # tank MIMs: band units and C_FIX in a column each side, the coupling arrays outside them
 
+C_FIX_SIDE = 20.4
+
 for sign in (-1, 1):
     for slot in BAND_ROWS:
         y0 = SLOT_BOTTOM + slot * SLOT
         mim(top, 18.1, -15.0 - 18.1 if sign < 0 else 15.0, y0 + 2.95)
-    mim(top, 20.7, -15.0 - 20.7 if sign < 0 else 15.0, SLOT_BOTTOM + 1.65)
+    mim(top, C_FIX_SIDE, -15.0 - C_FIX_SIDE if sign < 0 else 15.0, SLOT_BOTTOM + 1.65)
     for column in (0, 1):
         for row in (0, 1):
             x = 37.9 + column * 35.4

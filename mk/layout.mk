@@ -1,9 +1,11 @@
 LAYOUT_DIR := build/layout
+EXTRACT_DIR := build/extracted
 LAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png extract
 layout: $(LAYOUT_DIR)/huitone_core.gds
+extract: $(EXTRACT_DIR)/huitone_core_merged.spice
 
 # the kit's PCells load from KLAYOUT_PATH in the klayout module as in the application
 $(LAYOUT_DIR)/huitone_core.gds: layout/huitone_core.py mk/layout.mk
@@ -12,3 +14,12 @@ $(LAYOUT_DIR)/huitone_core.gds: layout/huitone_core.py mk/layout.mk
 
 layout-png: $(LAYOUT_DIR)/huitone_core.gds
 	KLAYOUT_PATH=$(LAYOUT_KIT) GDS=$< PNG=doc/huitone_core.png klayout -zz -r layout/core_png.py
+
+# with the merged netlist named in the configuration, signoff extract copies that one, so
+# merged is emptied for Magic's own, which is kept under a name of its own
+$(EXTRACT_DIR)/huitone_core_magic.spice: $(LAYOUT_DIR)/huitone_core.gds spice/huitone_core.sp
+	signoff extract signoff/huitone_core.toml huitone_core -D merged=
+	mv $(EXTRACT_DIR)/huitone_core.spice $@
+
+$(EXTRACT_DIR)/huitone_core_merged.spice: $(EXTRACT_DIR)/huitone_core_magic.spice spice/huitone_core.sp scripts/merge_extracted.py
+	python3 scripts/merge_extracted.py $< spice/huitone_core.sp huitone_core $@

@@ -36,8 +36,8 @@ xband1a tank_p tank_n band1 vplate vdd vss huitone_band_unit
 xband1b tank_p tank_n band1 vplate vdd vss huitone_band_unit
 
 * c_fix, two halves with swapped plates so both tank nodes see one bottom plate
-xcfix_a tank_p tank_n cap_cmim w=20.7u l=20.7u
-xcfix_b tank_n tank_p cap_cmim w=20.7u l=20.7u
+xcfix_a tank_p tank_n cap_cmim w=20.4u l=20.4u
+xcfix_b tank_n tank_p cap_cmim w=20.4u l=20.4u
 
 * tail mirror 1:40 at 4 mA, 7.5u x 0.5u fingers, interdigitated in layout;
 * 4 mA keeps the pair's drain-source peak under 1.5 V at ff_hot, band 0
