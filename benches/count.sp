@@ -35,9 +35,11 @@ ctester_do tdo 0 2p
 ctester_valid tvalid 0 2p
 
 * seeded tank noise, 4kT/Rp with Rp of 300 ohm and a noise factor of 2, about
-* 10 pA/rtHz, as gaussian steps of 50 ps (10 GHz wide); without it a tank that
-* waits for its tail current starts only from round-off
-inoise xdut.xanalog.tank_p xdut.xanalog.tank_n dc 0 trrandom(2 50p 0 1.05u 0)
+* 10 pA/rtHz; without it a tank that waits for its tail current starts only
+* from round-off. every sample is a breakpoint, so the steps are 200 ps, and
+* 0.775 uA keeps the density near the oscillation frequency that 1.05 uA
+* gives at 50 ps, because held samples roll off as sinc squared
+inoise xdut.xanalog.tank_p xdut.xanalog.tank_n dc 0 trrandom(2 200p 0 0.775u 0)
 
 .ic v(xdut.xanalog.tank_p)={vdd+0.5m} v(xdut.xanalog.tank_n)={vdd-0.5m}
 
@@ -46,8 +48,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* trap in place of the project's gear, with xtrtol because d_cosim holds
+* trtol at 1 otherwise: gear at this step read the tank frequency low
+option method=trap
+set xtrtol=7
+save v(xdut.xanalog.tank_p) v(xdut.xanalog.tank_n) v(tclk) v(tm) v(tdo) v(tvalid)
+
 * 54 tclk cycles from tm to the last bit
-tran 4p 1.43u 0 10p
+tran 4p 1.43u 0 50p
 
 let tank = v(xdut.xanalog.tank_p) - v(xdut.xanalog.tank_n)
 wrdata count_wave.txt tank tclk tm tdo tvalid

@@ -40,11 +40,19 @@ cwire_n outn 0 15f
 xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en vdd 0 huitone_bias
 xdivider outp outn idiv den divclk vdd_div 0 huitone_divider
 
-* counter clock input, a toggling flip-flop
+* counter clock, 100 um of wire to eleven flip-flop clock pins: one toggling
+* flip-flop and ten pins of 3.4 fF, the largest clock pin capacitance of
+* sg13g2_dfrbp_1 in the kit's Liberty
 xcounter count_q count_qn divclk count_qn vddd vddd 0 sg13g2_dfrbp_1
+cwire_divclk divclk 0 40f
+cpins divclk 0 34f
 
-* settle 24 input cycles, then keep 64
-.tran {tcycle/50} {88*tcycle} {24*tcycle} {tcycle/40}
+* settle 24 input cycles, then keep 64. with no input, one mismatch sample at
+* ss_cold switched divclk once while settling, 14 ns after the kick below, so
+* the idle case settles for 40 ns, well inside the 600 ns that the counter
+* waits before its gate opens
+.param settle={idle ? 40n : 24*tcycle}
+.tran {tcycle/50} {settle + 64*tcycle} {settle} {tcycle/20}
 
 * a 20 mV kick on both stages stands in for the mismatch of a real part,
 * because clock noise alone never breaks the symmetry of a simulated latch

@@ -32,6 +32,7 @@ cmixer_n outn 0 100f
 
 .control
 set num_threads=1
+save vsupply#branch
 set codes = ( 0 3 0 3 )
 set starts = ( 0 0 1 1 )
 let index = 0

@@ -5,8 +5,10 @@ import sys
 
 import numpy as np
 
+from waveform import WaveformError, crossings, read_table
+
 WAVE_FILE = "count_wave.txt"
-COLUMNS = ("time", "tank", "tclk", "tm", "tdo", "tvalid")
+COLUMNS = ["tank", "tclk", "tm", "tdo", "tvalid"]
 
 SEED = 0x1FF
 BITS = 9
@@ -20,47 +22,6 @@ FIRST_BIT_EDGE = 46
 MIN_TANK_CYCLES = 16
 
 
-class DecodeError(Exception):
-    pass
-
-
-def read_wave(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DecodeError(f"cannot read {path}: {error.strerror}")
-
-    if lines and lines[0].split()[:1] == ["time"]:
-        lines = lines[1:]
-    rows = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(COLUMNS):
-            raise DecodeError(f"{path}: line {number} has {len(words)} columns, not {len(COLUMNS)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise DecodeError(f"{path}: line {number} is not numeric")
-    if len(rows) < 2:
-        raise DecodeError(f"{path} holds no waveform")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DecodeError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise DecodeError(f"{path}: time runs backwards")
-    return dict(zip(COLUMNS, data.T))
-
-
-def rising(time, signal, threshold):
-    index = np.nonzero((signal[:-1] < threshold) & (signal[1:] >= threshold))[0]
-    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def lfsr_steps(state):
     current = SEED
     for steps in range(PERIOD):
@@ -68,32 +29,32 @@ def lfsr_steps(state):
             return steps
         feedback = ((current >> 8) ^ (current >> 4)) & 1
         current = ((current << 1) & (2**BITS - 1)) | feedback
-    raise DecodeError(f"state 0x{state:03x} is not reached from the seed within {PERIOD} steps")
+    raise WaveformError(f"state 0x{state:03x} is not reached from the seed within {PERIOD} steps")
 
 
 def read_count(wave):
     time, tclk = wave["time"], wave["tclk"]
     swing = tclk.max() - tclk.min()
     if swing < 0.1:
-        raise DecodeError("tclk does not toggle")
+        raise WaveformError("tclk does not toggle")
     threshold = tclk.min() + swing / 2
 
-    tm_rise = rising(time, wave["tm"], threshold)
+    tm_rise = crossings(time, wave["tm"], threshold)
     if not len(tm_rise):
-        raise DecodeError("tm never rises")
-    edges = rising(time, tclk, threshold)
+        raise WaveformError("tm never rises")
+    edges = crossings(time, tclk, threshold)
     edges = edges[edges > tm_rise[0]]
     if len(edges) < FIRST_BIT_EDGE + BITS:
-        raise DecodeError(f"only {len(edges)} tclk edges after tm rises, the readout needs {FIRST_BIT_EDGE + BITS}")
+        raise WaveformError(f"only {len(edges)} tclk edges after tm rises, the readout needs {FIRST_BIT_EDGE + BITS}")
 
     valid = np.interp(edges, time, wave["tvalid"]) > threshold
     if not valid.any():
-        raise DecodeError("tvalid never rises")
+        raise WaveformError("tvalid never rises")
     high = np.nonzero(valid)[0] + 1
     if len(high) != BITS or high[-1] - high[0] != BITS - 1:
-        raise DecodeError(f"tvalid is high on {len(high)} tclk edges, not {BITS} in a row")
+        raise WaveformError(f"tvalid is high on {len(high)} tclk edges, not {BITS} in a row")
     if high[0] != FIRST_BIT_EDGE:
-        raise DecodeError(f"the first bit comes at tclk edge {high[0]}, not {FIRST_BIT_EDGE}")
+        raise WaveformError(f"the first bit comes at tclk edge {high[0]}, not {FIRST_BIT_EDGE}")
 
     bits = np.interp(edges[high - 1], time, wave["tdo"]) > threshold
     state = 0
@@ -111,11 +72,11 @@ def tank_frequency(wave, window, divided):
         threshold, scale = (low + high) / 2, DIVIDE
     else:
         threshold, scale = 0.0, 1
-    crossings = rising(time, signal, threshold)
-    crossings = crossings[(crossings >= window[0]) & (crossings <= window[1])]
-    if len(crossings) < MIN_TANK_CYCLES:
-        raise DecodeError(f"only {len(crossings)} rising crossings of the tank column in the gate window")
-    return scale * (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    rises = crossings(time, signal, threshold)
+    rises = rises[(rises >= window[0]) & (rises <= window[1])]
+    if len(rises) < MIN_TANK_CYCLES:
+        raise WaveformError(f"only {len(rises)} rising crossings of the tank column in the gate window")
+    return scale * (len(rises) - 1) / (rises[-1] - rises[0])
 
 
 def main():
@@ -132,10 +93,10 @@ def main():
         path = os.path.join(os.environ["SIGNOFF_DIR"], WAVE_FILE)
 
     try:
-        wave = read_wave(path)
+        wave = read_table(path, COLUMNS)
         count, window = read_count(wave)
         frequency = tank_frequency(wave, window, options.divided)
-    except DecodeError as error:
+    except WaveformError as error:
         print(f"count_decode: {error}", file=sys.stderr)
         return 1
 

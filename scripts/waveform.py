@@ -78,15 +78,29 @@ def is_number(word):
     return True
 
 
-def crossings(time, signal, level, edge="rising"):
-    """Interpolated times at which the signal passes level on the given edge."""
-    before, after = signal[:-1] - level, signal[1:] - level
-    if edge == "rising":
-        index = np.nonzero((before < 0) & (after >= 0))[0]
-    elif edge == "falling":
-        index = np.nonzero((before > 0) & (after <= 0))[0]
-    else:
+def crossings(time, signal, level, edge="rising", hysteresis=0.0):
+    """Interpolated times at which the signal passes level on the given edge ("rising", "falling" or "both").
+
+    With a hysteresis, a crossing counts only as part of a whole swing from below level - hysteresis to above
+    level + hysteresis, or back, and each swing gives the last crossing of level before it completes.
+    """
+    if edge not in ("rising", "falling", "both"):
         raise ValueError(f"edge {edge!r}")
+    before, after = signal[:-1] - level, signal[1:] - level
+    upward = np.nonzero((before < 0) & (after >= 0))[0]
+    downward = np.nonzero((before > 0) & (after <= 0))[0]
+
+    if hysteresis > 0:
+        zone = np.where(signal >= level + hysteresis, 1, np.where(signal <= level - hysteresis, -1, 0))
+        entered = np.nonzero(zone)[0]
+        change = entered[1:][np.diff(zone[entered]) != 0]
+        # the last crossing before each completed swing; one always lies between the two zones
+        rises = change[zone[change] > 0]
+        falls = change[zone[change] < 0]
+        upward = upward[np.searchsorted(upward, rises) - 1]
+        downward = downward[np.searchsorted(downward, falls) - 1]
+
+    index = {"rising": upward, "falling": downward, "both": np.sort(np.concatenate([upward, downward]))}[edge]
     fraction = -before[index] / (after[index] - before[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 

@@ -17,7 +17,7 @@ TCLK_PERIOD = 25e-9
 TCLK_DELAY = 12.5e-9
 TM_RISE = 50e-9
 SEED = 0x1FF
-HEADER = "time v(tank_p)-v(tank_n) v(tclk) v(tm) v(tdo) v(tvalid)"
+HEADER = "time tank tclk tm tdo tvalid"
 
 
 def lfsr_state(count):
@@ -178,6 +178,24 @@ def test_empty_file_fails(tmp_path):
 def test_header_only_fails(tmp_path):
     (tmp_path / "header.txt").write_text(HEADER + "\n")
     code, _ = decode([tmp_path / "header.txt"])
+    assert code != 0
+
+
+def test_columns_found_by_name(tmp_path):
+    lines = write_wave(tmp_path / "wave.txt", 241, 2.41).read_text().splitlines()
+    order = [0, 4, 2, 3, 1, 5]
+    moved = [" ".join(line.split()[k] for k in order) for line in lines]
+    (tmp_path / "moved.txt").write_text("\n".join(moved) + "\n")
+    code, figures = decode([tmp_path / "moved.txt"])
+    assert code == 0
+    assert figures["count"] == 241
+
+
+def test_missing_column_fails(tmp_path):
+    lines = write_wave(tmp_path / "wave.txt", 245).read_text().splitlines()
+    lines[0] = lines[0].replace("tvalid", "valid")
+    (tmp_path / "renamed.txt").write_text("\n".join(lines) + "\n")
+    code, _ = decode([tmp_path / "renamed.txt"])
     assert code != 0
 
 

@@ -19,12 +19,17 @@ SUPPLY = 1.2
 EDGE = 20e-12
 
 
-def write_case(name, rising, falling, frequency=FREQUENCY, cycles=64, swap=False, idle=False, header=None):
+def write_case(name, rising, falling, frequency=FREQUENCY, cycles=64, swap=False, idle=False, header=None,
+               heights=None, low=0.0):
     time = np.arange(0, cycles * PERIOD, 10e-12)
     vin = 0.002 * np.sin(2 * math.pi * 7.3e8 * time) if idle else 0.35 * np.sin(2 * math.pi * time / PERIOD)
     ramp = lambda at: np.clip((time - at) / EDGE + 0.5, 0, 1)
-    clock = SUPPLY * (sum((ramp(PERIOD * edge) for edge in rising), np.zeros_like(time))
-                      - sum((ramp(PERIOD * edge) for edge in falling), np.zeros_like(time)))
+    # heights scales the rise at that index and the fall after it, as a weak output cycle would
+    height = lambda index: (heights or {}).get(index, 1)
+    before = lambda fall: max([index for index, edge in enumerate(rising) if edge < fall], default=-1)
+    clock = (sum((height(index) * ramp(PERIOD * edge) for index, edge in enumerate(rising)), np.zeros_like(time))
+             - sum((height(before(edge)) * ramp(PERIOD * edge) for edge in falling), np.zeros_like(time)))
+    clock = SUPPLY * (low + (1 - low) * clock)
     columns = [time, clock, vin] if swap else [time, vin, clock]
     columns += [np.full_like(time, 0 if idle else frequency), np.full_like(time, SUPPLY)]
     path = CASES / f"divider_{name}.dat"
@@ -45,12 +50,14 @@ def run(path, env=None):
     return done.returncode, done.stdout.strip()
 
 
-def figure(path, name="errors"):
+def figures(path):
     code, text = run(path)
     assert code == 0, text
-    key, value = text.split(" = ")
-    assert key == name
-    return int(value)
+    return dict((key, float(value)) for key, value in (line.split(" = ") for line in text.splitlines()))
+
+
+def figure(path, name="errors"):
+    return int(figures(path)[name])
 
 
 def test_clean_divide_by_four():
@@ -63,7 +70,8 @@ def test_run_folder_from_environment():
     path = write_case("by4", *divide(4))
     (folder / "divider.dat").write_text(path.read_text())
     code, text = run(None, {"SIGNOFF_DIR": str(folder)})
-    assert (code, text) == (0, "errors = 0")
+    assert code == 0
+    assert text.splitlines()[0] == "errors = 0"
 
 
 def test_divide_by_two():
@@ -106,8 +114,55 @@ def test_rising_edges_are_counted():
     assert figure(write_case("late_rise", late_rise, falling)) == 2
 
 
+# duty cycle and swing
+
+def test_even_clock_shape():
+    found = figures(write_case("even", *divide(4)))
+    assert found["duty_error_pct"] == pytest.approx(0, abs=0.3)
+    assert found["swing_pct"] == pytest.approx(100, abs=0.5)
+
+
+def test_duty_known_answer():
+    rising, _ = divide(4)
+    falling = [edge + 1.6 for edge in rising if edge + 1.6 < 64]
+    assert figures(write_case("duty40", rising, falling))["duty_error_pct"] == pytest.approx(10, abs=0.3)
+    falling = [edge + 2.8 for edge in rising if edge + 2.8 < 64]
+    assert figures(write_case("duty70", rising, falling))["duty_error_pct"] == pytest.approx(20, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [(1.8, 2.32), (2.32, 1.8)])
+def test_worst_duty_in_both_orders(order):
+    rising, falling = divide(4)
+    falling[3] = rising[3] + order[0]
+    falling[9] = rising[9] + order[1]
+    assert figures(write_case("duty_pair", rising, falling))["duty_error_pct"] == pytest.approx(8, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [(0.8, 0.9), (0.9, 0.8)])
+def test_smallest_swing_in_both_orders(order):
+    rising, falling = divide(4)
+    found = figures(write_case("swing_pair", rising, falling, heights={4: order[0], 11: order[1]}))
+    assert found["swing_pct"] == pytest.approx(80, abs=0.3)
+    assert found["errors"] == 0
+
+
+def test_swing_of_a_weak_output():
+    rising, falling = divide(4)
+    heights = {index: 0.75 for index in range(len(rising))}
+    found = figures(write_case("weak", rising, falling, heights=heights, low=0.05))
+    assert found["swing_pct"] == pytest.approx(100 * 0.95 * 0.75, abs=0.3)
+
+
+def test_output_short_of_the_upper_threshold():
+    # divclk from 2% to 68% of the supply, as the undersized driver gave under its real load
+    rising, falling = divide(4)
+    heights = {index: 0.67 for index in range(len(rising))}
+    assert figures(write_case("short_swing", rising, falling, heights=heights, low=0.02)) == {"errors": 16}
+
+
 def test_no_output():
-    assert figure(write_case("stuck", [], [])) == 16
+    found = figures(write_case("stuck", [], []))
+    assert found == {"errors": 16}
 
 
 def test_frequency_column_off_by_two_fails():

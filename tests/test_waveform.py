@@ -118,3 +118,28 @@ def test_time_mean_weights_uneven_steps():
     signal = np.array([0.0, 1.0, 1.0])
     assert time_mean(time, signal) == pytest.approx(2.5 / 3)
     assert time_mean(time, -signal) == pytest.approx(-2.5 / 3)
+
+
+# crossings with hysteresis
+
+def test_hysteresis_ignores_a_glitch():
+    time = np.arange(8.0)
+    signal = np.array([0.0, 1.0, 0.0, 0.6, 0.4, 0.0, 1.0, 0.0])
+    assert crossings(time, signal, 0.5) == pytest.approx([0.5, 2 + 5 / 6, 5.5])
+    assert crossings(time, signal, 0.5, "rising", 0.25) == pytest.approx([0.5, 5.5])
+    assert crossings(time, signal, 0.5, "falling", 0.25) == pytest.approx([1.5, 6.5])
+
+
+def test_hysteresis_keeps_the_last_crossing_of_a_swing():
+    time = np.arange(7.0)
+    signal = np.array([0.0, 0.6, 0.4, 0.6, 1.0, 0.2, 0.0])
+    assert crossings(time, signal, 0.5, "rising", 0.25) == pytest.approx([2.5])
+    assert crossings(time, signal, 0.5, "falling", 0.25) == pytest.approx([4.625])
+
+
+def test_both_edges_in_time_order():
+    time = np.arange(6.0)
+    signal = np.array([1.0, 0.0, 1.0, 0.0, 1.0, 0.0])
+    assert crossings(time, signal, 0.5, "both", 0.25) == pytest.approx([0.5, 1.5, 2.5, 3.5, 4.5])
+    with pytest.raises(ValueError):
+        crossings(time, signal, 0.5, "up")

@@ -24,7 +24,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 20p 1450n
-wrdata count_wave.txt v(divclk) v(tclk) v(tm) v(tdo) v(tvalid)
+* the decoder reads divclk as its tank column, divided by four
+let tank = v(divclk)
+wrdata count_wave.txt tank v(tclk) v(tm) v(tdo) v(tvalid)
 .endc
 
 .end
