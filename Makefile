@@ -4,6 +4,7 @@ BENCHES := tuning startup powerdown divider count
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/drift.mk
 
 .PHONY: all typical test unit signoff crossings clean
 
@@ -24,7 +25,7 @@ signoff: cosim extract
 # the shortest benches at the crossings, once outside CI
 CROSSINGS := signoff/crossings/huitone_crossings.toml
 crossings: cosim extract
-	signoff sim $(CROSSINGS) tuning powerdown divider --out build/crossings
+	signoff sim $(CROSSINGS) tuning fastcharge powerdown divider --out build/crossings
 
 # project tests first, sign-off last, so its verdict is the closing line
 test: unit signoff

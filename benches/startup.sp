@@ -29,17 +29,28 @@ cmixer_p outp 0 100f
 cmixer_n outn 0 100f
 
 * seeded tank noise, 4kT/Rp with Rp of 300 ohm and a noise factor of 2, about
-* 10 pA/rtHz, as gaussian steps of 50 ps (10 GHz wide); without it a tank that
-* waits for its tail current starts only from round-off
-inoise xdut.tank_p xdut.tank_n dc 0 trrandom(2 50p 0 1.05u 0)
+* 10 pA/rtHz; without it a tank that waits for its tail current starts only
+* from round-off. Each sample is a breakpoint, so the samples are 200 ps
+* apart, with the sigma that keeps the density near the oscillation frequency.
+* The noise is gated by en, so that a dead tank does not ring on it through a
+* sleep, and it is a current into 1 ohm, because a trrandom voltage source
+* stopped the run at its first sample with 'timestep too small'
+inoise 0 noise dc 0 trrandom(2 200p 0 0.775u 0)
+rnoise noise 0 1
+bnoise xdut.tank_p xdut.tank_n i = v(noise) * v(en) / {vdd}
 
 * transient simulation is noiseless, so the tank starts from 1 mV
 .ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
+
+* trap in place of the configuration's gear, for cost, and closer to a
+* 5 ps, reltol 1e-5 reference in frequency and amplitude
+.options method=trap
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(xdut.tank_p) v(xdut.tank_n) v(en) v(xdut.filt) v(xdut.xbias.fc)
 
 * steady references from the enabled operating point, then wake-ups from
 * power-down, then sleeps of 10 ns, 150 ns and 2 us from the running state
@@ -47,9 +58,9 @@ set files = ( steady_band3_vt0.1.txt steady_band0_vt1.0.txt startup_fresh_band3_
 set codes = ( 3 0 3 0 3 3 3 )
 set tunes = ( 0.1 1.0 0.1 1.0 0.1 0.1 0.1 )
 set starts = ( 1 1 0 0 1 1 1 )
-set falls = ( 1u 1u 1n 1n 60n 60n 60n )
-set rises = ( 2u 2u 5n 5n 70n 210n 2.06u )
-set stops = ( 40n 40n 560n 560n 625n 765n 2.615u )
+set falls = ( 1u 1u 1n 1n 40n 40n 40n )
+set rises = ( 2u 2u 5n 5n 50n 190n 2.04u )
+set stops = ( 40n 40n 620n 620n 665n 805n 2.655u )
 let index = 0
 foreach file $files
   let index = index + 1
@@ -61,14 +72,14 @@ foreach file $files
   alterparam rise = $rises[$i]
   reset
 
-  * envelope steps; the 50 ps ceiling lets the quiet sleep run fast
-  tran 15p $stops[$i] 0 50p
+  * envelope steps; the tank sets the step while it runs, and the noise
+  * samples bound it through a sleep
+  tran 15p $stops[$i] 0 200p
 
   let tank = v(xdut.tank_p) - v(xdut.tank_n)
   let filt = v(xdut.filt)
-  let tdiode = v(xdut.tdiode)
   let fc = v(xdut.xbias.fc)
-  wrdata $file tank en filt tdiode fc
+  wrdata $file tank en filt fc
 end
 .endc
 .end

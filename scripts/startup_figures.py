@@ -13,12 +13,15 @@ CASES = {
     "sleep150n": "band3_vt0.1",
     "sleep2u": "band3_vt0.1",
 }
-STARTUP_COLUMNS = ["tank", "en", "filt", "tdiode", "fc"]
+STARTUP_COLUMNS = ["tank", "en", "filt", "fc"]
 
 SETTLED_WINDOW = 15e-9
 TOLERANCE = 0.1
 FREQUENCY_WINDOW = (480e-9, 520e-9)
-FILT_DELAY = 20e-9
+# s_fc opens on a ramp of fc from vdd towards tdiode, and at every corner it
+# is off within this long after fc has fallen by a tenth
+OPENING = 0.9
+OPEN_GUARD = 60e-9
 MIN_SWING = 0.1
 MIN_CROSSINGS = 10
 MIN_LOGIC_SWING = 0.1
@@ -34,11 +37,16 @@ def worst(values):
 
 
 def steady(path):
-    table = read_table(path, ["tank"])
+    table = read_table(path, ["tank", "filt"])
     time, tank = table["time"], table["tank"]
     start = time[-1] - SETTLED_WINDOW
     if time[0] > start:
         raise WaveformError(f"{path} covers {(time[-1] - time[0]) * 1e9:.3g} ns, less than the settled window")
+
+    # the steady runs start from the operating point, which is where filt
+    # settles; as the tank grows, the tail node moves filt through m_tail's
+    # gate-drain capacitance for the 20 us of r_filt and c_filt
+    filt = float(table["filt"][0])
 
     settled = time >= start
     swing = (tank[settled].max() - tank[settled].min()) / 2
@@ -47,8 +55,8 @@ def steady(path):
     peak_times, peaks = half_cycle_peaks(time, tank)
     peaks = peaks[peak_times >= start]
     if swing <= MIN_SWING or len(rising) < MIN_CROSSINGS or not len(peaks):
-        return math.nan, math.nan
-    return float(peaks.mean()), frequency(rising)
+        return math.nan, math.nan, filt
+    return float(peaks.mean()), frequency(rising), filt
 
 
 def edge_level(path, name, signal):
@@ -57,7 +65,7 @@ def edge_level(path, name, signal):
     return signal.max() / 2
 
 
-def startup(path, amplitude, steady_hz, fresh):
+def startup(path, amplitude, steady_hz, steady_filt, fresh):
     table = read_table(path, STARTUP_COLUMNS)
     time, tank = table["time"], table["tank"]
 
@@ -88,16 +96,22 @@ def startup(path, amplitude, steady_hz, fresh):
         else:
             settle = 0.0
 
-    # filter error as the fast charge ends; read once the switch's charge kick
-    # on the small tdiode node has died away, while c_filt still holds its charge
-    falls = crossings(time, table["fc"], edge_level(path, "fc", table["fc"]), "falling")
-    falls = falls[falls > start]
-    if not len(falls):
+    # filter error once the fast charge has ended, against filt's own settled
+    # value, which includes the leakage through r_filt. After s_fc opens, filt
+    # moves only through r_filt, so it is read at the end of the run
+    fc = table["fc"]
+    if fc.max() - fc.min() < MIN_LOGIC_SWING:
+        raise WaveformError(f"{path}: fc never switches")
+    level = OPENING * fc.max()
+    opens = crossings(time, fc, level, "falling")
+    opens = opens[opens > start]
+    if not len(opens):
         raise WaveformError(f"{path}: fc never falls after en rises")
-    read_at = falls[0] + FILT_DELAY
-    if read_at > time[-1]:
-        raise WaveformError(f"{path}: the run ends before the filter error can be read")
-    gap = np.interp(read_at, time, table["tdiode"]) - np.interp(read_at, time, table["filt"])
+    if time[-1] < opens[0] + OPEN_GUARD:
+        raise WaveformError(f"{path} ends {(time[-1] - opens[0]) * 1e9:.3g} ns after fc starts to fall")
+    if fc[-1] > level:
+        raise WaveformError(f"{path}: fc is high at the end of the run, so s_fc never opened")
+    gap = table["filt"][-1] - steady_filt
 
     # frequency half a microsecond after enable
     rising = crossings(time, tank, 0.0)
@@ -117,15 +131,17 @@ def figures(folder):
         references[reference] = steady(os.path.join(folder, f"steady_{reference}.txt"))
     results = {}
     for case, reference in CASES.items():
-        amplitude, steady_hz = references[reference]
-        results[case] = startup(os.path.join(folder, f"startup_{case}.txt"), amplitude, steady_hz,
+        amplitude, steady_hz, steady_filt = references[reference]
+        results[case] = startup(os.path.join(folder, f"startup_{case}.txt"), amplitude, steady_hz, steady_filt,
                                 case.startswith("fresh"))
 
     found = {f"t_settle_{label(case)}_ns": result["settle_ns"] for case, result in results.items()}
+    found.update({f"filt_error_{label(case)}_mv": result["filt_mv"] for case, result in results.items()})
+    found.update({f"freq_error_{label(case)}_mhz": result["freq_mhz"] for case, result in results.items()})
     found["t_settle_ns"] = worst(result["settle_ns"] for result in results.values())
     found["filt_error_mv"] = worst(result["filt_mv"] for result in results.values())
     found["freq_error_mhz"] = worst(result["freq_mhz"] for result in results.values())
-    for reference, (amplitude, steady_hz) in references.items():
+    for reference, (amplitude, steady_hz, steady_filt) in references.items():
         found[f"amplitude_final_{label(reference)}_v"] = amplitude
     return found
 

@@ -12,12 +12,6 @@ xna out a mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends huitone_nand
 
-.subckt huitone_inv_slow in out vdd vss
-* long devices limit the crowbar current while the one-shot node ramps
-xp out in vdd vdd sg13_lv_pmos w=1u l=1u ng=1
-xn out in vss vss sg13_lv_nmos w=0.5u l=1u ng=1
-.ends huitone_inv_slow
-
 .subckt huitone_bias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en vdd vss
 
 * enables
@@ -28,31 +22,36 @@ xnand_den en_on tm denb vdd vss huitone_nand
 xinv_den denb den vdd vss huitone_inv
 
 * reference, sunk to vss in both states
-xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2
+xmref iref iref ref_src vss sg13_lv_nmos w=4u l=1u ng=2
+xmref_on ref_src en_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * shorts iref to vss in power-down, a few mV at 50 uA
 xmsink iref enb vss vss sg13_lv_nmos w=10u l=0.13u ng=4
 
-* nmos mirror legs, unit 4u x 1u per 50 uA
-xmn_p pbias iref vss vss sg13_lv_nmos w=4u l=1u ng=2
+* nmos mirror legs, unit 4u x 1u per 50 uA, each over a switch like the
+* reference's, because with their gates at vss the long legs alone leak
+* tens of nA from the pulled-up pmos lines at ff_hot
+xmn_p pbias iref p_src vss sg13_lv_nmos w=4u l=1u ng=2
+xmn_p_on p_src en_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmn_low pbias_low iref low_src vss sg13_lv_nmos w=0.8u l=1u ng=1
+xmn_low_on low_src en_on vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * pmos mirror, unit 20u x 0.5u per 50 uA, about 0.2 V overdrive for
 * headroom at 1.08 V
 xmp_diode pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xmp_off pbias en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xmp_td_a tdiode_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_td_b tdiode_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_buf_a ibuf pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_buf_b ibuf pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_div_a idiv_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_div_b idiv_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xmp_td tdiode_src pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+xmp_buf ibuf pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
+xmp_div idiv_src pbias vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8
 xmp_rep icm_buf pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-* 10 uA legs for vvar and vplate, vplate with 40 uA more below
-xmp_vvar vvar pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xmp_vplate vplate pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmp_center center pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+
+* low-headroom mirror for vvar and its boost, 10 uA in weak inversion, so
+* that the legs stay saturated about 0.1 V below vdd
+xmp_diode_low pbias_low pbias_low vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xmp_off_low pbias_low en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * tail diode feed, 100 uA into m_td of the core
-xmp_td_on tdiode tdiode_gate tdiode_src vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xinv_tdg en_on tdiode_gate vdd vss huitone_inv
+xmp_td_on tdiode enb tdiode_src vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xmn_td_off tdiode enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * divider current only in test mode
@@ -60,65 +59,80 @@ xmp_div_on idiv denb idiv_src vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * noise filter, r_filt 1 Mohm with c_filt 20 pF in the core
 xrfilt tdiode filt vss rhigh w=0.5u l=34u b=9
-* filt to vss in power-down, so the tail carries no current
-xmn_filt_off filt enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* filt to vss in power-down, so that the tail carries no current. Two
+* devices in series, because one alone leaks about 2 nA from filt at ff_hot
+* and moves filt by 1 mV through r_filt
+xmn_filt_off filt enb filt_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmn_filt_off_b filt_mid enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * fast-charge switch across r_filt; long devices, because filt settles
-* near 0.6 V at ss_cold where a short transmission gate is nearly off
+* near 0.47 V at ss_cold, where a short transmission gate is nearly off
 xsfc_n tdiode fc filt vss sg13_lv_nmos w=20u l=1u ng=4
 xsfc_p tdiode fcb filt vdd sg13_lv_pmos w=40u l=1u ng=8
-* half-size dummy on filt takes back the channel charge that the nmos
-* leaves there as it opens, 6 mV at ff_hot without it
-xsfc_dummy filt fcb filt vss sg13_lv_nmos w=10u l=1u ng=2
 
-* one-shot, t_fc 290 to 350 ns over the corners: a 5 uA mirror leg charges
-* 3.3 pF to the slow inverter's threshold near vdd/2, so the pulse follows
-* the reference current rather than rhigh and the mim
+* one-shot: a 5 uA leg charges c_os until it reaches the gate voltage of an
+* nmos at the density of m_td, so that the pulse follows the time that
+* 100 uA takes to charge c_filt to tdiode, at any vdd, with a margin of 1.4
+* to 1.7 over the corners
 xmp_os os pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xcos os vss cap_cmim w=46.9u l=46.9u
-* empties the timing capacitor within a few ns of en falling, so that a
-* short sleep still gives a full pulse at the next wake-up
+xcos os vss cap_cmim w=51.7u l=51.7u
+* empties c_os within a few ns of en falling, so that a short sleep still
+* gives a full pulse at the next wake-up
 xmos_reset os enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xinv_os os osb_slow vdd vss huitone_inv_slow
-xinv_osb osb_slow osd vdd vss huitone_inv
-xinv_osd osd osb vdd vss huitone_inv
-xnand_fc en_on osb fcb vdd vss huitone_nand
-xinv_fc fcb fc vdd vss huitone_inv
+xmn_os_cmp os_cmp os vss vss sg13_lv_nmos w=0.75u l=0.5u ng=1
+xmp_os_load os_cmp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+* os_cmp is held low in power-down, so that the comparator's drain does not
+* leak and a pulse ends as en falls
+xmn_os_hold os_cmp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xinv_os os_cmp boostb vdd vss huitone_inv
+xinv_boostb boostb boost vdd vss huitone_inv
 
-* vvar, 10 uA into 75 kohm, 0.75 V, which keeps the mirror saturated at 1.08 V
-xrvvar vvar vss vss rhigh w=0.5u l=22.9u b=0
+* s_fc opens slowly, its gates drawn towards tdiode through 400 kohm, so
+* that the charge leaving each channel returns to tdiode together with the
+* charge of its gate instead of landing on c_filt. In power-down both gates
+* sit at tdiode, which is at vss
+xmp_fc_on fc boostb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrfc_off fc fc_off vss rhigh w=0.5u l=34u b=3
+xmn_fc_off fc_off boostb tdiode vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmn_fcb_on fcb boost vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrfcb_off fcb fcb_off vss rhigh w=0.5u l=34u b=3
+xmn_fcb_off fcb_off boostb tdiode vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* vvar from a source follower that replicates the varactor pmos (l = 0.5u,
+* well on vdd) at 0.3 uA/um, the density at the middle of its c-v curve, so
+* that the c-v transition stays near vtune = center at every corner and vdd.
+* center is 50 uA into 7.6 kohm of rppd, 0.38 V, which moves only with rppd
+xrcenter center vss vss rppd w=1u l=29.4u b=0
+xmp_vvar vvar pbias_low vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+xmvvar_rep vvar_rep_d center vvar vdd sg13_lv_pmos w=32u l=0.5u ng=8
+* the replica's drain opens in power-down, so that vvar and the channels
+* hold their charge instead of drawing it through the coupling mims
+xmn_vvar_off vvar_rep_d en_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvvar vvar vss cap_cmim w=36.5u l=36.5u
-* boosted copy of vvar for the fast charge, 40 times the current into one
-* fortieth of the resistance; vvar itself is never switched, because the
-* resistor's own capacitance would pull it down when a switch opens
-xmp_boost_a boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_b boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_c boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_d boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_e boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_f boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_g boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_h boost_src pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
-xmp_boost_on vvar_boost fcb boost_src vdd sg13_lv_pmos w=16u l=0.13u ng=4
-xrboost vvar_boost vss vss rhigh w=0.5u l=22.9u b=0 m=40
+
+* boost for the fast charge, 15 times the vvar leg into a replica 15 times
+* wider, so vvar_boost sits at vvar; vvar itself is never switched
+xmp_boost boost_src pbias_low vdd vdd sg13_lv_pmos w=300u l=0.5u ng=60
+xmp_boost_on vvar_boost boostb boost_src vdd sg13_lv_pmos w=48u l=0.5u ng=12
+xmboost_rep vss center vvar_boost vdd sg13_lv_pmos w=480u l=0.5u ng=120
+
 * 1 Mohm feeds per varactor channel keep the resistor noise 6 dB under the goal
 xrvar_p vvar vvar_p vss rhigh w=0.5u l=34u b=9
 xrvar_n vvar vvar_n vss rhigh w=0.5u l=34u b=9
-* bypass during fast charge restores the channels (7 pF each) after a long
-* sleep within about 6 time constants of the pulse. The switch's well sits on
-* vvar, because on vdd its threshold left it nearly off at 0.75 V, and on
-* vvar_boost its drain junction emptied the channels once the boost stopped.
-* The 2.5 kohm in series keeps the switch from rectifying the channel swing,
-* and loads the tank by about 4% while the pulse lasts
-xsvar_p vvar_boost fcb bypass_p vvar sg13_lv_pmos w=10u l=0.13u ng=2
-xsvar_n vvar_boost fcb bypass_n vvar sg13_lv_pmos w=10u l=0.13u ng=2
-xrbypass_p bypass_p vvar_p vss rhigh w=1u l=1.7u b=0
-xrbypass_n bypass_n vvar_n vss rhigh w=1u l=1.7u b=0
+* bypass to vvar_boost during the pulse restores the channels (7 pF each),
+* which hold their charge through a sleep but drift in a long one. The 2.5 kohm
+* in series keeps the switch from rectifying the channel swing. The switch's
+* well sits on vdd, because on any lower node its drain junction conducts on
+* the peaks of the channel swing
+xsvar_p vvar_boost boostb bypass_p vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xsvar_n vvar_boost boostb bypass_n vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xrbypass_p bypass_p vvar_p vss rppd w=1u l=9.6u b=0
+xrbypass_n bypass_n vvar_n vss rppd w=1u l=9.6u b=0
 
-* vplate, 50 uA into 12 kohm, about 0.6 V; stiff enough to charge the off
+* vplate, 50 uA into 12 kohm, about 0.6 V, stiff enough to charge the off
 * plates within about 100 ns of enable, because a plate left low lets the
 * tank swing forward-bias its switch and the amplitude creeps for microseconds
-xmp_vplate_b vplate pbias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xmp_vplate vplate pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 xrvplate vplate vss vss rhigh w=1u l=8.4u b=0
 xcvplate vplate vss cap_cmim w=30u l=30u
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import startup_figures  # noqa: E402
 
 VDD = 1.2
+TDIODE = 0.62
 STEADY = {"band3_vt0.1": (0.8, 2.30e9), "band0_vt1.0": (0.6, 2.75e9)}
 CASES = {
     "fresh_band3_vt0.1": ("band3_vt0.1", None),
@@ -29,17 +30,18 @@ EDGE = 100e-12
 FC_OPEN = 302e-9
 SEED_AMPLITUDE = 1e-3
 GROWTH = 10e-9
-FILT_TAU = 60e-9
+FILT_TAU = 30e-9
+FILT_KICK = -0.8e-3
 RUN_AFTER_WAKE = 610e-9
-FILT_DELAY = 20e-9
 
 
 def expected_settle_ns(amplitude, growth=GROWTH):
     return growth * math.log(0.9 * amplitude / SEED_AMPLITUDE) * 1e9
 
 
-def expected_filt_mv(tau=FILT_TAU):
-    return 0.3 * math.exp(-(FC_OPEN + FILT_DELAY) / tau) * 1e3
+def expected_filt_mv(kick=FILT_KICK, settled=TDIODE):
+    # filt approaches tdiode while the switch is closed and keeps the kick that it takes as the switch opens
+    return abs(TDIODE + kick - settled) * 1e3
 
 
 def phase_grid(hz, start, stop):
@@ -61,15 +63,17 @@ def write(path, columns):
     np.savetxt(path, table, fmt="%.10e", header=" ".join(columns), comments="")
 
 
-def write_steady(folder, reference, amplitude=None, hz=None):
+def write_steady(folder, reference, amplitude=None, hz=None, filt=TDIODE):
     amplitude = STEADY[reference][0] if amplitude is None else amplitude
     hz = STEADY[reference][1] if hz is None else hz
     time = phase_grid(hz, 0, 40e-9)
-    write(folder / f"steady_{reference}.txt", {"time": time, "tank": amplitude * np.sin(2 * np.pi * hz * time)})
+    # filt starts at its settled value and is pushed 1 mV away as the tank runs
+    write(folder / f"steady_{reference}.txt", {"time": time, "tank": amplitude * np.sin(2 * np.pi * hz * time),
+                                               "filt": filt + 1e-3 * time / time[-1]})
 
 
-def write_case(folder, case, amplitude=None, offset_hz=0.0, growth=GROWTH, filt_tau=FILT_TAU,
-               final=1.0, invert_en=False, invert_fc=False, fc_step=False, stop=RUN_AFTER_WAKE):
+def write_case(folder, case, amplitude=None, offset_hz=0.0, growth=GROWTH, kick=FILT_KICK,
+               final=1.0, invert_en=False, invert_fc=False, fc_step=False, stop=RUN_AFTER_WAKE, fc_open=FC_OPEN):
     reference, sleep = CASES[case]
     amplitude = STEADY[reference][0] if amplitude is None else amplitude
     hz = STEADY[reference][1] + offset_hz
@@ -79,7 +83,7 @@ def write_case(folder, case, amplitude=None, offset_hz=0.0, growth=GROWTH, filt_
     if sleep is None:
         time = phase_grid(hz, 0, end)
         en = [(0, 0.0), (wake - EDGE / 2, 0.0), (wake + EDGE / 2, VDD)]
-        fc = pulse(wake + 2e-9, wake + FC_OPEN)
+        fc = pulse(wake + 2e-9, wake + fc_open)
         before = np.full_like(time, SEED_AMPLITUDE)
     else:
         time = phase_grid(hz, 0, end)
@@ -89,22 +93,21 @@ def write_case(folder, case, amplitude=None, offset_hz=0.0, growth=GROWTH, filt_
             time = np.union1d(time[keep], np.arange(SLEEP_START + 20e-9, wake - 2e-9, 1e-9))
         en = [(0, 0.0), (1e-9 - EDGE / 2, 0.0), (1e-9 + EDGE / 2, VDD), (SLEEP_START - EDGE / 2, VDD),
               (SLEEP_START + EDGE / 2, 0.0), (wake - EDGE / 2, 0.0), (wake + EDGE / 2, VDD)]
-        fc = pulse(3e-9, 20e-9) + pulse(wake + 2e-9, wake + FC_OPEN)
+        fc = pulse(3e-9, 20e-9) + pulse(wake + 2e-9, wake + fc_open)
         decay = amplitude * np.exp(-np.clip(time - SLEEP_START, 0, None) / 1.3e-9)
         before = np.where(time < SLEEP_START, amplitude, decay)
     if fc_step:
-        fc = [(0, 0.0), (wake + FC_OPEN - EDGE / 2, 0.0), (wake + FC_OPEN + EDGE / 2, VDD)]
+        fc = [(0, 0.0), (wake + fc_open - EDGE / 2, 0.0), (wake + fc_open + EDGE / 2, VDD)]
 
     grown = np.minimum(final * amplitude, SEED_AMPLITUDE * np.exp(np.clip((time - wake) / growth, 0, 50)))
     envelope = np.where(time < wake, before, grown)
-    tdiode = np.full_like(time, 0.62)
     en_wave, fc_wave = ramp(time, en), ramp(time, fc)
     columns = {
         "time": time,
         "tank": envelope * np.sin(2 * np.pi * hz * time),
         "en": VDD - en_wave if invert_en else en_wave,
-        "filt": tdiode - 0.3 * np.exp(-np.clip(time - wake, 0, None) / filt_tau),
-        "tdiode": tdiode,
+        "filt": TDIODE - 0.3 * np.exp(-np.clip(time - wake, 0, None) / FILT_TAU)
+        + np.where(time > wake + fc_open, kick, 0.0),
         "fc": VDD - fc_wave if invert_fc else fc_wave,
     }
     write(folder / f"startup_{case}.txt", columns)
@@ -162,10 +165,21 @@ def test_nominal_figures(folder, capsys):
         expected = expected_settle_ns(STEADY[reference][0])
         assert figures[f"t_settle_{label(case)}_ns"] == pytest.approx(expected, abs=0.3)
     assert figures["t_settle_ns"] == pytest.approx(expected_settle_ns(0.8), abs=0.3)
-    assert figures["filt_error_mv"] == pytest.approx(expected_filt_mv(), rel=1e-3)
+    assert figures["filt_error_mv"] == pytest.approx(expected_filt_mv(), abs=1e-3)
     assert figures["freq_error_mhz"] == pytest.approx(3.0, abs=0.02)
     assert figures["amplitude_final_band3_vt0p1_v"] == pytest.approx(0.8, rel=1e-6)
     assert figures["amplitude_final_band0_vt1p0_v"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_filt_error_against_its_own_settled_value(folder, capsys):
+    # the settled filt sits 3 mV under the level that filt approaches while the switch is closed
+    for reference in STEADY:
+        write_steady(folder, reference, filt=TDIODE - 3e-3)
+    figures = measured(folder, capsys)
+    expected = expected_filt_mv(settled=TDIODE - 3e-3)
+    assert expected == pytest.approx(2.2)
+    assert figures["filt_error_mv"] == pytest.approx(expected, abs=1e-3)
+    assert figures["filt_error_sleep2u_mv"] == pytest.approx(expected, abs=1e-3)
 
 
 def test_slow_growth_reads_longer(folder, capsys):
@@ -186,9 +200,9 @@ def test_settle_worst_either_order(folder, capsys, order):
 @pytest.mark.parametrize("order", [(FIRST, LAST), (LAST, FIRST)])
 def test_filt_worst_either_order(folder, capsys, order):
     worst, other = order
-    write_case(folder, worst, filt_tau=100e-9)
-    write_case(folder, other, filt_tau=80e-9)
-    assert measured(folder, capsys)["filt_error_mv"] == pytest.approx(expected_filt_mv(100e-9), rel=1e-3)
+    write_case(folder, worst, kick=-1.5e-3)
+    write_case(folder, other, kick=1.2e-3)
+    assert measured(folder, capsys)["filt_error_mv"] == pytest.approx(1.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("order", [(FIRST, LAST), (LAST, FIRST)])
@@ -252,11 +266,17 @@ def test_falling_en_fails(folder, capsys):
     assert code == 1 and "en never rises" in message
 
 
-def test_inverted_fast_charge_reads_at_its_fall(folder, capsys):
+def test_inverted_fast_charge_fails(folder, capsys):
     write_case(folder, "sleep150n", invert_fc=True)
-    # the pulse now falls as it opens, 2 ns after enable, where filt is still far from tdiode
-    expected = 0.3 * math.exp(-(2e-9 + FILT_DELAY) / FILT_TAU) * 1e3
-    assert measured(folder, capsys)["filt_error_mv"] == pytest.approx(expected, rel=1e-2)
+    code, message = run(folder, capsys)
+    assert code == 1 and "fc is high at the end" in message
+
+
+def test_run_that_ends_as_the_switch_opens_fails(folder, capsys):
+    # a pulse that ends 30 ns before the run, too soon for the switch to be off
+    write_case(folder, "fresh_band0_vt1.0", fc_open=RUN_AFTER_WAKE - 30e-9)
+    code, message = run(folder, capsys)
+    assert code == 1 and "ends 30 ns after fc starts to fall" in message
 
 
 def test_fast_charge_that_only_rises_fails(folder, capsys):
