@@ -55,7 +55,18 @@ All devices are sg13_lv, for 1.08 to 1.32 V and -40 to 85 C. The tank coil (2 nH
 | counter | `rtl/huitone_count.sv` | tclk tm divclk tdo tvalid (logic on vddd, in d_cosim through Verilator) |
 | top | `spice/huitone.sp` | huitone_analog (the analog blocks and `spice/huitone_wires.sp`) and huitone (with the counter) |
 
-The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. The varactor channels are fed from vvar (0.75 V, 10 uA into 75 kOhm) through 1 MOhm each. At every wake-up a one-shot of 315 to 351 ns (run B), timed by a 5 uA mirror of the reference into 3.3 pF, closes S_FC across R_FILT and connects both channels, through 2.5 kOhm each, to vvar_boost, a copy of vvar at 40 times the current into a fortieth of the resistance. Power-down switches under the tail mirror keep the core's leakage at ff_hot to 0.23 uA. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
+The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. A 0.25 pF MIM at cs and L_TAIL of 2.65 nH resonate the common-source node at twice the nominal frequency. The varactor channels are fed from vvar through 1 MOhm each. vvar comes from a PMOS source follower that replicates the varactor (l 0.5 um, well on vdd) at its mid-curve current density, driven from 0.38 V across rppd, so that the varactor's C-V midpoint stays near vtune 0.4 V at every corner. At every wake-up a one-shot closes S_FC across R_FILT and connects both channels to vvar_boost, a wider copy of the vvar follower. A 5 uA leg charges the one-shot's MIM until the ramp reaches the gate voltage of an NMOS at the current density of M_TD, which is what C_FILT is charged to, so the pulse follows the charge time at any supply. S_FC then opens on slow ramps of both gates towards tdiode. In power-down the vvar follower's drain opens, so the channels keep their charge, and power-down switches under the tail mirror, the bias legs and the divider's second stage keep the leakage low. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The converter is two opposite-phase mirror-loaded pairs squared by cross-coupled inverters, with a driver sized for 40 fF of wire and eleven flip-flop clock pins. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
+
+## Core layout
+
+The core (pair, varactors, band units, C_FIX, tail mirror with its power-down switches, C_TAIL, the cs MIM and C_FILT) is drawn by `layout/huitone_core.py`, which places the kit's PCells one at a time and wires them (`make layout`, into `build/layout/huitone_core.gds`). It is 238 x 230 um. The pair is a common-centroid cross-quad with dummies, M_TD sits interdigitated at the centroid of M_TAIL with dummies at both ends, and the varactors, coupling MIMs and band units are mirrored about the tank's axis. The tank pins are on TopMetal1 at the top edge, 48 um apart, where the coil sits. `doc/huitone_core.png` is written by `make layout-png`.
+
+![core layout](doc/huitone_core.png)
+
+`signoff/huitone_core.toml` signs the core off alone: the kit's DRC, LVS, the project's own check of rules LU.b and the wide-metal spacing (`scripts/layout_rules.py`), a planted missing substrate tie, and the core bench (`benches/core.sp`, the core with the lumped coil and tail inductor and a 100 uA bench reference). Every macro bench simulates the extracted core. Magic writes every finger as a device of its own, which made the macro about ten times slower, so `make extract` merges the fingers back into the schematic's devices and keeps every extracted capacitor (`scripts/merge_extracted.py`, a generator; its netlist is never committed). Two caveats of the extraction are kept in the merge, with their effect on the core bench at tt:
+
+- Magic gives a device whose source and drain are one net (the varactors and the shorted dummies) the whole net's diffusion on one finger on top of every finger's share, so the varactor junction comes out 1.5 times too large (138.9 against 92.7 um2 a side). That lowered every setting by 0.6 to 1.8%. The merged netlist lets the model compute the junctions from the schematic's ng.
+- The kit's model divides the outer fringe capacitance (cfrw) by ng, so one device of ng fingers has the fringe of a single finger, while separate fingers each carry their own. The merge adds the other fingers' fringe as fixed capacitors (619 fF in the core), and agrees with Magic's per-finger netlist, diffusion corrected, within 0.4% at every band end. The blocks that are not drawn yet (bias, buffer, divider) are simulated from their ng schematics, without that fringe.
 
 ## Results
 
@@ -94,7 +105,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical      # every bench once at the typical corner (the main job)
     make test         # the project's own tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run` installs the packages first). Its last line is signoff's verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which CI prints.
+`make test` is what CI runs (`.ci/run` installs the packages first). Both build the counter's d_cosim library and the drawn core with its merged extracted netlist first. Three recorded runs stay outside CI: `make crossings` (the shortest benches at the crossings, `signoff/crossings/huitone_crossings.toml`), `make drift` (the running macro over 10 us at ff_hot and ss_cold, `signoff/drift/huitone_drift.toml`, about an hour of one core a run) and `make layout-png`. Its last line is signoff's verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -106,17 +117,20 @@ Two commands, from a clone on a machine with the tools below:
 | IHP SG13G2 under `$PDK_ROOT` | devices, corners and mismatch models |
 | Python 3 with NumPy, pytest | the benches' measurement scripts and their tests |
 | GNU make, patch | the build, and signoff's planted faults |
+| KLayout's Python module (`$PYTHON_EXE`) and the kit's PCells | the core layout; `klayout` itself for its picture |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, the lumped coil and tail inductor, the top level and the wire-load estimates |
+| `layout/` | the core layout script and the script of its picture |
+| `mk/` | make fragments for the d_cosim library, the layout and its extraction, and the drift run |
 | `rtl/` | the counter logic and its d_cosim wrapper |
 | `benches/` | plain ngspice decks, one a bench |
 | `scripts/` | the measurement scripts that run after the benches |
 | `tests/` | tests of the measurement scripts and of the counter in d_cosim, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the macro and the drawn core, the locked limits and the pending list; the crossings and the drift run in folders of their own, outside CI |
 | `doc/` | the design review table and the design notes |
 
 ## CI time

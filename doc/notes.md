@@ -17,6 +17,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Layout
 
+- **Band top short after extraction.** On the extracted core the macro's highest frequency was 2.584 GHz at ss_hot (tuning bench), against an aim of 2.60 GHz, because the layout adds about 92 fF of wiring per tank node and the finger fringe. The C_FIX halves went from 20.7 to 20.4 um (-43 fF differential), which gave 2.613 GHz at ss_hot and a lowest frequency of 2.288 GHz at ff_hot.
+- **Extracted core too slow.** Magic's netlist has every finger as a device (411 against 14), and the core bench took 83 s against 8 s on the schematic; the macro's tuning bench took 654 s at tt against 149 s. The merged netlist (`make extract`) takes 8 s and 175 to 190 s.
+
 - **Bias NMOS tied only through the substrate.** LVS refused the band units' bias NMOS sources, which reached vss only through their ties. A Metal4 vss trunk from the pair's ties, joined on metal to the switch row's vss bus past the cs MIM, now feeds them.
 - **Spaces beside wide lines.** Dummy gate straps (0.31 um) sat 0.21 um from 2 um drain buses, and a plate stack sat 0.21 um from a switch gate strap. The kit's deck did not flag the first (M1.e over a 2.6 um run); the project's own wide-metal check did. Bus offsets are now 0.22 um and the stack moved by 0.1 um.
 - **Tank top metal over the other node's strap.** A TopMetal1 bar over the opposite C_FIX strap gave 18.9 fF between the tank nodes. It was cut back to short links, which leaves 14.3 fF, of which 8 fF is the C_FIX plates' own edge capacitance.
@@ -34,6 +37,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **vvar pulled down when the boost opened.** Switching a boost resistor onto vvar itself made vvar drop by about 0.1 V when its NMOS switch opened, because the resistor's own capacitance had to be charged from vvar. The boost now drives a node of its own (vvar_boost), and vvar is never switched.
 - **Bypass switch loading the tank.** A bare 10 um PMOS bypass loaded each tank node through the coupling capacitor, so the amplitude jumped by 13% when the fast-charge pulse ended, and its unequal conduction over the channel swing left the channel mean 90 mV low. A 5 kOhm rhigh in series with a smaller switch keeps the loading near 2% and the switch's nonlinearity out of the channel bias.
 - **Bypass switch nearly off.** With the coupling raised to 6.7 pF the channels charged at 20 uA, because the bypass PMOS with its well on vdd had a threshold that left it nearly off at 0.75 V. With its well on vvar_boost instead, the drain junction emptied the channels once the boost stopped (0.72 V down to 0.61 V in 75 ns). The well now sits on vvar, the boost is 40 times the vvar current into a fortieth of its resistance, and the series resistor is 2.5 kOhm. At tt the channels then reach 0.737 V by the end of the pulse, against 0.75 V for vvar.
+
+- **Varactor transition following rhigh.** vvar was 10 uA into 75 kOhm of rhigh, so it ran from 0.49 V (mos ss, res and cap bcs, 85 C) to 0.93 V (ss_cold), and the varactor's C-V midpoint moved from vtune 0.06 V to 0.45 V. At the passives crossing band 3 reached only 2.358 GHz and bands 2 and 3 left a 22 MHz gap. vvar now comes from a source follower that replicates the varactor PMOS (l 0.5 um, well on vdd) at 0.3 uA/um, driven from 0.38 V (50 uA into rppd), so the midpoint sits at vtune 0.40 to 0.42 V at every corner. A higher midpoint is limited by the vvar leg's headroom at ss_cold and 1.08 V (vvar 0.90 V).
+- **Gate leakage of the charge dummy on filt.** The S_FC dummy had its gate on fcb, at vdd whenever S_FC was open, and tunnelled about 8 nA into filt at ff_hot, so filt settled 4 mV above tdiode and was 6 to 7 mV short of its settled value when S_FC opened. The dummy is gone, filt's power-down pull-down is two devices in series, and S_FC opens on 400 kOhm ramps of both gates towards tdiode, so the channel charge returns to tdiode with the gate charge. filt then lies 0.31 to 0.84 mV from its settled value after the pulse (fastcharge bench, schematic, every corner and crossing), and the leakage into filt moves the tail current by 0.32% at ff_hot.
+- **One-shot following vdd.** The one-shot ended when its ramp crossed an inverter threshold near vdd/2, so at ff, 85 C and 1.08 V it lasted 251 ns and the channels were not restored (14.2 MHz off at 0.5 us). It now ends when the ramp reaches the gate voltage of an NMOS at the current density of m_td, which is what c_filt is charged to: 248 ns at ff_hot and 262 ns at 1.08 V, 1.38 to 1.71 times the charge time over the corners and crossings (fastcharge bench, schematic).
+- **Channels discharging through power-down.** With vvar pulled down in power-down, the channels discharged through the 1 MOhm feeds for microseconds, and their coupling MIMs drew about 0.97 uA from vdd 2 us after en fell (ff_hot). The vvar follower's drain now opens in power-down, so vvar and the channels hold their charge. The mirror legs, the comparator and the filt pull-down were stacked or held, which brings the bias block's share of the static current at ff_hot to 0.10 uA.
+- **Trap stopped by a voltage-source trrandom.** With the tank noise as a trrandom voltage source into a B source, every start-up run from power-down stopped at its first noise sample with 'timestep too small', with gear as well. A trrandom current into 1 ohm works.
+- **Bypass junction rectifying the channel swing.** With the bypass switch's well on vvar, its drain junction was forward-biased on every peak of the channel swing at ff_hot, band 0, and the channel mean fell about 3 mV/us. The well is now on vdd, and with vvar at 0.73 to 0.96 V the switch still conducts.
 
 ## Benches
 
@@ -57,3 +67,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Slave that stopped tracking.** A slave hold pair wider than its track pair stopped tracking in the shallow clock phase under mismatch at tt, 2.7 GHz (2 of 20 samples). Slave hold and track are now equal (8 um).
 - **Converter low level near the inverter threshold.** The converter's low level of 0.3 to 0.6 V was close to the next inverter's threshold. A strong-PMOS first inverter (threshold 0.58 to 0.8 V) and an unequal pair (3 and 5 um), which pulls conv low when the second stage rests balanced, fix it.
 - **Converter current when off.** 0.4 mA flowed through the converter pair with den low, between a pulled-up mirror node and a pulled-down output. Both are now pulled up, and a den-gated device under the converter tail leaves 0.43 uA at ff_hot.
+- **Divided clock short of the counter's threshold.** Under 40 fF of wire and eleven 3.4 fF clock pins, the 1u/0.5u output inverter swung divclk only from 0.02 to 0.73 V at ss_hot, 2.7 GHz (16 errors, duty 22 to 24%). The single converter alone gave 38% duty with a larger driver. Two opposite-phase converter pairs squared by cross-coupled inverters and a 10u/5u driver now give a full swing with a duty error of at most 3.7% (divider bench, schematic core, every corner).
+- **First stage upset at ss, -40 C, 1.32 V.** Between 2.85 and 3.0 GHz the 48 um clock pairs of the second stage kicked the first stage through the coupling capacitors (6 errors at 2.9 GHz). With 24 um pairs both supply crossings give 0 errors from 2.1 to 2.9 GHz.
+- **Idle edges under mismatch.** Equal converter pairs left divclk near mid-rail when a stalled divider rested balanced, and a 40 mV limit cycle of the first stage at ss_cold toggled the second stage at its 70 mV offset. Unequal pairs (3 and 5 um) and a 95 mV second-stage offset gave 0 edges in 60 samples at ss_cold, ss_hot and ff_hot.
+- **Foot under the first stage.** A den-gated foot under every tail cut the divider's leakage at ff_hot from 0.43 to 0.18 uA, but the first stage then fell into a state that does not divide at ss_hot, 2.2 GHz, in 3 of 20 samples. Only the second stage and the converter have feet, which gives 0.34 uA.
+- **Count cost.** The count bench cost 25 CPU minutes a corner. Trap with `xtrtol=7`, a 50 ps maximum step, `.save` of the six vectors read and tank noise in 200 ps steps bring it to about 7 to 10 minutes.
