@@ -38,6 +38,11 @@ cwire_p outp 0 15f
 cwire_n outn 0 15f
 
 xbias iref en tm tdiode filt vvar_p vvar_n vplate ibuf icm_buf idiv den tail_en vdd 0 huitone_bias
+
+* the bias legs' own loads, the core's m_td and the buffer's tail diode,
+* because with tdiode and ibuf unloaded the bias has no operating point at ss_cold
+xmtd tdiode tdiode 0 0 sg13_lv_nmos w=15u l=0.5u ng=2
+xbuffer_diode ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xdivider outp outn idiv den divclk vdd_div 0 huitone_divider
 
 * counter clock, 100 um of wire to eleven flip-flop clock pins: one toggling

@@ -98,6 +98,27 @@ Every figure below is from the schematic with the wire-load estimates of `spice/
 
 Both planted faults were caught in run A: a band unit's switch gate tied to band0 (band_overlap fails) and the first divider stage without its input offset (divider_idle fails). Run A missed the filt error (7.0 mV) and the frequency error at 0.5 us (10.07 MHz) at ff_hot, where the RC one-shot of that netlist gave only 175 ns. The present one-shot charges its capacitor from a mirror of the reference current, and run B is its result.
 
+## Crossings
+
+Run X is `signoff sim -j 2 signoff/crossings/huitone_crossings.toml tuning fastcharge powerdown divider` (the benches of `make crossings`) with the divider also at `--at fin=2.1e9,2.45e9,2.9e9,0`, on commit 1f318a1, with the extracted core. Its four corners are ss at -40 C and 1.32 V (ss_cold_hv), ff at 85 C and 1.08 V (ff_hot_lv), mos ss with res and cap bcs at 1.08 V and 85 C (ss_bcs_hot), and mos ff with res and cap wcs at 1.32 V and -40 C (ff_wcs_cold).
+
+| figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|---|
+| settings that oscillate | 8 | 8 | 8 | 8 | 8 |
+| lowest frequency, GHz | at most 2.35 | 2.026 | 2.196 | 2.205 | 2.017 |
+| highest frequency, GHz | at least 2.55 | 2.624 | 2.821 | 2.826 | 2.615 |
+| smallest band overlap, MHz | at least 0 | 144 | 142 | 133 | 152 |
+| buffer output, mV | at least 400 | 578 | 490 | 426 | 649 |
+| tail resonance over twice the nominal frequency | 0.9 to 1.1 | 1.018 | 1.004 | 0.991 | 1.030 |
+| largest gate voltage of a tank device, V | at most 1.65 | 1.34 | 1.12 | 1.10 | 1.43 |
+| fast-charge pulse over charge time | at least 1.2 | 1.66 | 1.27 | 1.41 | 1.36 |
+| tail current moved by leakage into filt, % | at most 1 (at ff_hot) | 0.18 | 0.31 | 0.02 | 1.007 |
+| power-down current, worst reading, uA | at most 2 | 0.13 | 0.79 | 0.14 | 0.16 |
+| divider errors at 2.1, 2.45 and 2.9 GHz | 0 | not run | 0 | 0 | 0 |
+| divided-clock edges with no input | 0 | not run | 0 | 0 | 0 |
+
+Two entries are open and listed in `signoff/pending`. At ff_wcs_cold the leakage into filt moves the tail current by 1.007%, just over the 1% that the plan sets at ff_hot (0.32% there). At ss_cold_hv the divider bench's operating point does not converge (timestep too small) with vddd also at 1.32 V; a run of the same bench with `at = {vdd = 1.32}` on the ss_cold corner (vddd 1.08 V) gave 0 errors from 2.1 to 2.9 GHz and no idle edges (schematic core).
+
 ## Set-up
 
 Two commands, from a clone on a machine with the tools below:
