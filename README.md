@@ -70,33 +70,36 @@ The core (pair, varactors, band units, C_FIX, tail mirror with its power-down sw
 
 ## Results
 
-Every figure below is from the schematic with the wire-load estimates of `spice/huitone_wires.sp`; no block is drawn or extracted yet. Each is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. Run A is `bash .ci/run` on a clean clone of commit 5217541, with `signoff run signoff/huitone.toml` inside it. Run B is `signoff sim signoff/huitone.toml startup --corner tt,ss_hot,ss_cold,ff_hot` on the present fast-charge one-shot, S_FC dummy and vplate leg, and run C is `signoff sim` of tuning at tt and ff_hot and of powerdown at ff_hot on the same netlist. Rows that no run in this table meets are listed in `signoff/pending`.
+Run F is `bash .ci/run` on a clean clone of commit cb5b824 with `signoff run` on both configurations inside it. In it every macro bench simulates the extracted core (the merged netlist of `make extract`, with every capacitor that Magic extracted) and the schematics of the bias, buffer and divider, with the wire-load estimates of `spice/huitone_wires.sp` between the blocks; signoff's table calls this "met on the schematic", because three blocks are not drawn. Each figure is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. Rows that run F does not meet are listed in `signoff/pending`.
 
-| row | limit | worst | where | run |
-|---|---|---|---|---|
-| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | 2.532 GHz | tt | C |
-| settings that oscillate | 8 | 8 | every corner | A |
-| lowest frequency reached | at most 2.35 GHz | 2.294 GHz | ff_hot | A |
-| highest frequency reached | at least 2.55 GHz | 2.663 GHz | ss_cold | A |
-| smallest band overlap | at least 0 MHz | 44.1 MHz | ff_hot | A |
-| start-up to within 10% of final amplitude | at most 500 ns | 288 ns | ff_hot, band 0 | B |
-| filt against tdiode when S_FC opens (project row) | at most 5 mV | 1.74 mV | ff_hot | B |
-| frequency error 0.5 us after enable (project row) | at most 10 MHz | 8.80 MHz | ss_hot | B |
-| buffer output, peak differential | at least 400 mV | 440 mV | ss_hot | A |
-| enabled power, divider off | at most 14 mW | 9.24 mW | tt | C |
-| power-down current | at most 2 uA | 1.94 uA | ff_hot | C |
-| divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner | A |
-| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 0 | ss_hot, ff_hot | A |
-| divider errors at 2.1 and 2.9 GHz (project row) | 0 | 0 | every corner | A |
-| divided-clock edges with no input (project row) | 0 | 0 | every corner | A |
-| count error, en and tm raised together | at most 1 count | 0.62 | ss_cold | A |
-| largest gate-source or gate-drain voltage of a tank device (project row) | at most 1.65 V | 1.34 V | ff_hot | A |
-| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.31 V | ff_hot | A |
-| model against transistors | at most 1% | not built | | |
-| logic bench, reset test, flow | 0 failures, no negative slack | not built | | |
-| phase noise at 1 MHz (stretch) | at most -112 dBc/Hz | not built | | |
+| row | limit | worst | where |
+|---|---|---|---|
+| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | 2.475 GHz | tt |
+| settings that oscillate | 8 | 8 | every corner |
+| lowest frequency reached | at most 2.35 GHz | 2.198 GHz | ff_hot |
+| highest frequency reached | at least 2.55 GHz | 2.620 GHz | ss_hot |
+| smallest band overlap | at least 0 MHz | 135 MHz | ss_hot |
+| start-up to within 10% of final amplitude | at most 500 ns | 221 ns | ss_hot |
+| buffer output, peak differential | at least 400 mV | 442 mV | ss_hot |
+| enabled power, divider off | at most 14 mW | 9.31 mW | tt |
+| power-down current, worst of every reading | at most 2 uA | 0.868 uA | ff_hot |
+| divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner |
+| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 16 in 1 of 80 samples (missed, pending) | ss_hot, 2.2 GHz |
+| count error, en and tm raised together | at most 1 count | 0.62 | ff_hot |
+| tail resonance over twice the nominal frequency (project row) | 0.9 to 1.1 | 1.007 to 1.012 | every corner |
+| filt against its own settled value when S_FC opens (project row) | at most 5 mV | 0.72 mV | ss_hot |
+| frequency error 0.5 us after enable (project row) | at most 10 MHz | 2.39 MHz | ff_hot |
+| fast-charge pulse over its charge time (project rows) | at least 1.2 | 1.27 | ff_hot at 1.08 V |
+| tail current moved by leakage into filt (project row) | at most 1% | 0.32% | ff_hot |
+| divider errors at 2.1 and 2.9 GHz (project row) | 0 | 0 | every corner |
+| divided-clock edges with no input, and under mismatch at ss_hot and ff_hot (project rows) | 0 | 0 | every corner and sample |
+| divided clock's duty error and swing (project rows) | at most 10%, at least 90% | 3.7%, 103.8% | ss_hot, ff_hot |
+| largest gate voltage of a tank device (project row) | at most 1.65 V | 1.34 V | ff_hot |
+| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.26 V | ff_hot |
+| model, logic bench, reset test, flow | | not built, pending | |
+| phase noise at 1 MHz (stretch) | at most -112 dBc/Hz | not built, pending | |
 
-Both planted faults were caught in run A: a band unit's switch gate tied to band0 (band_overlap fails) and the first divider stage without its input offset (divider_idle fails). Run A missed the filt error (7.0 mV) and the frequency error at 0.5 us (10.07 MHz) at ff_hot, where the RC one-shot of that netlist gave only 175 ns. The present one-shot charges its capacitor from a mirror of the reference current, and run B is its result.
+The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist); its figures are in the CI time table below. The planted faults of run F: a band unit's switch gate tied to band0 in the schematic and the layout (band_overlap must fail), the first divider stage without its input offset (divider_idle must fail) and a substrate tie left out of the core layout (core_lu_b must fail).
 
 ## Crossings
 
@@ -114,10 +117,21 @@ Run X is `signoff sim -j 2 signoff/crossings/huitone_crossings.toml tuning fastc
 | fast-charge pulse over charge time | at least 1.2 | 1.66 | 1.27 | 1.41 | 1.36 |
 | tail current moved by leakage into filt, % | at most 1 (at ff_hot) | 0.18 | 0.31 | 0.02 | 1.007 |
 | power-down current, worst reading, uA | at most 2 | 0.13 | 0.79 | 0.14 | 0.16 |
-| divider errors at 2.1, 2.45 and 2.9 GHz | 0 | not run | 0 | 0 | 0 |
-| divided-clock edges with no input | 0 | not run | 0 | 0 | 0 |
+| divider errors at 2.1, 2.45 and 2.9 GHz | 0 | 0 (run Y) | 0 | 0 | 0 |
+| divided-clock edges with no input | 0 | 0 (run Y) | 0 | 0 | 0 |
 
-Two entries are open and listed in `signoff/pending`. At ff_wcs_cold the leakage into filt moves the tail current by 1.007%, just over the 1% that the plan sets at ff_hot (0.32% there). At ss_cold_hv the divider bench's operating point does not converge (timestep too small) with vddd also at 1.32 V; a run of the same bench with `at = {vdd = 1.32}` on the ss_cold corner (vddd 1.08 V) gave 0 errors from 2.1 to 2.9 GHz and no idle edges (schematic core).
+In run X the divider bench of that commit left tdiode and ibuf unloaded, and the bias had no operating point at ss_cold_hv. The bench now loads both with the devices that the core and the buffer put there, and run Y is the divider alone at ss_cold_hv on commit cb5b824 (duty error at most 0.9%). One entry is open and listed in `signoff/pending`: at ff_wcs_cold the leakage into filt moves the tail current by 1.007%, just over the 1% that the plan sets at ff_hot (0.32% there).
+
+## Drift
+
+`make drift` runs the enabled macro for 10 us at ff_hot and ss_cold, at band 3 with vtune 0.1 V and band 0 with vtune 1.0 V, and compares amplitude and frequency 0.5 us after enable with the end of the run (rows drift_amplitude, at most 1%, and drift_frequency, at most 2 MHz, of `signoff/drift/huitone_drift.toml`). It was run once, on the schematic core and on the bias netlist before its last change (the one-shot MIM from 54.5 to 51.7 um and the channel bypass resistor from 2.5 kOhm of rhigh to rppd), and each corner took more than an hour of one core. Both rows were missed and are listed in `signoff/pending`.
+
+| corner | setting | amplitude, 0.5 us against 10 us | frequency, 0.5 us against 10 us |
+|---|---|---|---|
+| ff_hot | band 3, vtune 0.1 V | 0.24% | 0.40 MHz |
+| ff_hot | band 0, vtune 1.0 V | 0.03% | 6.22 MHz |
+| ss_cold | band 3, vtune 0.1 V | 0.59% | 0.31 MHz |
+| ss_cold | band 0, vtune 1.0 V | 1.62% | 0.83 MHz |
 
 ## Set-up
 
@@ -156,4 +170,19 @@ Two commands, from a clone on a machine with the tools below:
 
 ## CI time
 
-`bash .ci/run` took 38 minutes on 8 cores in run A (the installs, the Verilator build, 125 pytest tests in 18 s, then signoff). The startup and count benches set the time: about 30 and 25 minutes of one core at each corner, because the whole macro costs about 2.2 ms of CPU for each time step (measured on the first whole-macro start-up run, 49,817 steps in 110 s at tt). Both benches carry `minutes = 60`. The run takes about 300 minutes of CPU in all, so on a 2-core machine it would take about 2.5 hours, over the 2 hours that CI allows.
+Run F took 27.7 minutes of wall time on 8 cores, with two unrelated ngspice processes beside it, and 8,792 s of user plus 48 s of system CPU time (`/usr/bin/time` around `bash .ci/run`): 147.3 CPU minutes. It stopped at the failing band_gate_wrong_bit fault, before `signoff/huitone_core.toml`, which took 52 s of CPU when run alone on the same clone (SIGNOFF PASS). Together that is 148.2 CPU minutes, inside the 150 that a 2-core machine allows within its 2-hour limit, with little to spare; `ci_two_cores` stays in `signoff/pending` until a whole green run is measured.
+
+The table gives each bench's time per corner in run F, from the time stamps of its run folders. ngspice runs on one thread, but the machine was somewhat oversubscribed, so these are upper bounds on CPU. The count folders were emptied by a later run before they were read; in the previous whole run (commit 1f318a1) the count processes at tt and ff_hot had used 9.1 and 8.9 CPU minutes while still running, and a run at tt alone on the extracted core took 9.1 CPU minutes.
+
+| bench | runs per corner | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| tuning | 1 (nine settings and the .ac of cs) | 4.2 min | 4.4 min | 4.3 min | 4.5 min |
+| startup | 1 (seven wake-ups) | 15.2 min | 12.3 min | 12.4 min | 12.0 min |
+| count | 1 | about 9 to 11 min at each corner (see below) | | | |
+| divider | 6 at tt and ss_cold; with the mismatch rows 61 at ss_hot and 46 at ff_hot | 1.8 min | 12.6 min | 1.6 min | 12.3 min |
+| powerdown | 1 | 1.1 min | 1.0 min | 0.9 min | 1.2 min |
+| fastcharge | 1 to 3 (with the supply rows) | under 1 min | under 1 min | under 1 min | under 1 min |
+| faults | tuning and divider_idle again at each corner | 194 s wall for both | | | |
+| huitone_core.toml | DRC, LVS, extraction, core bench at four corners, layout rules, tie fault | 52 s CPU in all | | | |
+
+Before this, CI took about 300 CPU minutes (38 minutes on 8 cores). The start-up and count decks now run on trap, with tank noise in 200 ps steps and `.save` of only what their scripts read, and the macro simulates a merged extracted core netlist instead of Magic's netlist of separate fingers, which ran about four times slower.
