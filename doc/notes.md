@@ -72,3 +72,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Idle edges under mismatch.** Equal converter pairs left divclk near mid-rail when a stalled divider rested balanced, and a 40 mV limit cycle of the first stage at ss_cold toggled the second stage at its 70 mV offset. Unequal pairs (3 and 5 um) and a 95 mV second-stage offset gave 0 edges in 60 samples at ss_cold, ss_hot and ff_hot.
 - **Foot under the first stage.** A den-gated foot under every tail cut the divider's leakage at ff_hot from 0.43 to 0.18 uA, but the first stage then fell into a state that does not divide at ss_hot, 2.2 GHz, in 3 of 20 samples. Only the second stage and the converter have feet, which gives 0.34 uA.
 - **Count cost.** The count bench cost 25 CPU minutes a corner. Trap with `xtrtol=7`, a 50 ps maximum step, `.save` of the six vectors read and tank noise in 200 ps steps bring it to about 7 to 10 minutes.
+
+## Open
+
+- **Divider under mismatch at ss_hot.** With the repaired bias, 1 of 20 mismatch samples at ss_hot, 2.2 GHz makes 16 errors (run F; 3 of 80 in the run before). The first stage's tails carry about 421 uA against 600 uA designed there, with the tail out of saturation. One attempt so far: a den-gated foot under the first stage, which made it worse (3 of 20 samples failed).
+- **Drift over 10 us.** `make drift` on the bias netlist before its last change read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). One attempt so far: the bypass switch's well moved from vvar to vdd.
+- **Band fault no longer caught.** The wider varactor swing of the vvar replica gives overlaps of 135 MHz and more, so the planted swap of a band unit between codes 1 and 2 leaves no gap and band_overlap passes with it (run F). The fault needs a row that sees the order of the codes.
