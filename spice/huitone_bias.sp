@@ -73,9 +73,9 @@ xsfc_p tdiode fcb filt vdd sg13_lv_pmos w=40u l=1u ng=8
 * one-shot: a 5 uA leg charges c_os until it reaches the gate voltage of an
 * nmos at the density of m_td, so that the pulse follows the time that
 * 100 uA takes to charge c_filt to tdiode, at any vdd, with a margin of 1.4
-* to 2.0 over the corners
+* to 1.7 over the corners
 xmp_os os pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xcos os vss cap_cmim w=54.5u l=54.5u
+xcos os vss cap_cmim w=51.7u l=51.7u
 * empties c_os within a few ns of en falling, so that a short sleep still
 * gives a full pulse at the next wake-up
 xmos_reset os enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -120,19 +120,14 @@ xmboost_rep vss center vvar_boost vdd sg13_lv_pmos w=480u l=0.5u ng=120
 xrvar_p vvar vvar_p vss rhigh w=0.5u l=34u b=9
 xrvar_n vvar vvar_n vss rhigh w=0.5u l=34u b=9
 * bypass to vvar_boost during the pulse restores the channels (7 pF each),
-* which hold their charge through a sleep but drift in a long one. The
-* switches are transmission gates, because a pmos alone conducts more on the
-* high half of the channel swing and left the channel mean 30 mV low at
-* ff_hot, band 0, which the 1 Mohm feed took 10 us to undo. The pmos well
-* sits on vdd, because on any lower node its drain junction conducts on the
-* peaks of the swing, and the 2.5 kohm in series keeps the switches' own
-* nonlinearity out of the channel bias
+* which hold their charge through a sleep but drift in a long one. The 2.5 kohm
+* in series keeps the switch from rectifying the channel swing. The switch's
+* well sits on vdd, because on any lower node its drain junction conducts on
+* the peaks of the channel swing
 xsvar_p vvar_boost boostb bypass_p vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xsvar_pn vvar_boost boost bypass_p vss sg13_lv_nmos w=10u l=0.13u ng=2
 xsvar_n vvar_boost boostb bypass_n vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xsvar_nn vvar_boost boost bypass_n vss sg13_lv_nmos w=10u l=0.13u ng=2
-xrbypass_p bypass_p vvar_p vss rhigh w=1u l=1.7u b=0
-xrbypass_n bypass_n vvar_n vss rhigh w=1u l=1.7u b=0
+xrbypass_p bypass_p vvar_p vss rppd w=1u l=9.6u b=0
+xrbypass_n bypass_n vvar_n vss rppd w=1u l=9.6u b=0
 
 * vplate, 50 uA into 12 kohm, about 0.6 V, stiff enough to charge the off
 * plates within about 100 ns of enable, because a plate left low lets the
