@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import drift_figures  # noqa: E402
+from figures import damage as damage_file, run_main  # noqa: E402
 
 VDD = 1.2
 CASES = {"band3_vt0.1": (0.8, 2.2e9), "band0_vt1.0": (0.6, 2.8e9)}
@@ -76,15 +77,7 @@ def folder(tmp_path, nominal):
 
 
 def run(folder, capsys):
-    code = drift_figures.main([str(folder)])
-    captured = capsys.readouterr()
-    if code:
-        return code, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        key, value = line.split(" = ")
-        figures[key] = float(value)
-    return code, figures
+    return run_main(drift_figures.main, [str(folder)], capsys)
 
 
 def measured(folder, capsys):
@@ -165,19 +158,7 @@ def test_short_run_fails(folder, capsys):
 @pytest.mark.parametrize("file", ["drift_band0_vt1.0.txt", "steady_band3_vt0.1.txt"])
 @pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "column"])
 def test_bad_file_fails(folder, capsys, file, damage):
-    path = folder / file
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "garbled":
-        lines[300] = lines[300][:20] + "*" + lines[300][21:]
-        path.write_text("\n".join(lines) + "\n")
-    else:
-        header = lines[0].split()
-        header[1] = "vout"
-        path.write_text("\n".join([" ".join(header)] + lines[1:]) + "\n")
+    damage_file(folder / file, damage, 300, 1)
     code, message = run(folder, capsys)
     assert code == 1 and file in message
 

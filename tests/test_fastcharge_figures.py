@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import fastcharge_figures  # noqa: E402
+from figures import damage as damage_file, run_main  # noqa: E402
 
 VDD = 1.2
 WAKE = 5e-9
@@ -80,15 +81,7 @@ def folder(tmp_path):
 
 
 def run(folder, capsys):
-    code = fastcharge_figures.main([str(folder)])
-    captured = capsys.readouterr()
-    if code:
-        return code, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        key, value = line.split(" = ")
-        figures[key] = float(value)
-    return code, figures
+    return run_main(fastcharge_figures.main, [str(folder)], capsys)
 
 
 def measured(folder, capsys):
@@ -176,19 +169,7 @@ def test_settled_at_wake_fails(folder, capsys):
 @pytest.mark.parametrize("file", ["fastcharge_wake.txt", "fastcharge_settled.txt"])
 @pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "column"])
 def test_bad_file_fails(folder, capsys, file, damage):
-    path = folder / file
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "garbled":
-        lines[200] = lines[200][:20] + "*" + lines[200][21:]
-        path.write_text("\n".join(lines) + "\n")
-    else:
-        header = lines[0].split()
-        header[-1] = "vout"
-        path.write_text("\n".join([" ".join(header)] + lines[1:]) + "\n")
+    damage_file(folder / file, damage, 200, -1)
     code, message = run(folder, capsys)
     assert code == 1 and file in message
 

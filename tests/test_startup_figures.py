@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import startup_figures  # noqa: E402
+from figures import damage as damage_file, run_main  # noqa: E402
 
 VDD = 1.2
 TDIODE = 0.62
@@ -135,16 +136,7 @@ def folder(tmp_path, nominal):
 
 
 def run(folder, capsys):
-    code = startup_figures.main([str(folder)])
-    captured = capsys.readouterr()
-    if code:
-        return code, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        key, value = line.split(" = ")
-        assert key not in figures
-        figures[key] = float(value)
-    return code, figures
+    return run_main(startup_figures.main, [str(folder)], capsys)
 
 
 def measured(folder, capsys):
@@ -290,19 +282,7 @@ def test_fast_charge_that_only_rises_fails(folder, capsys):
 @pytest.mark.parametrize("file", ["startup_sleep150n.txt", "steady_band0_vt1.0.txt"])
 @pytest.mark.parametrize("damage", ["missing", "empty", "garbled", "column"])
 def test_bad_file_fails(folder, capsys, file, damage):
-    path = folder / file
-    lines = path.read_text().splitlines()
-    if damage == "missing":
-        path.unlink()
-    elif damage == "empty":
-        path.write_text("")
-    elif damage == "garbled":
-        lines[300] = lines[300][:20] + "*" + lines[300][21:]
-        path.write_text("\n".join(lines) + "\n")
-    else:
-        header = lines[0].split()
-        header[-1] = "vout"
-        path.write_text("\n".join([" ".join(header)] + lines[1:]) + "\n")
+    damage_file(folder / file, damage, 300, -1)
     code, message = run(folder, capsys)
     assert code == 1 and file in message
 

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import tuning_figures  # noqa: E402
+from figures import run_main  # noqa: E402
 
 SETTINGS = [(band, vtune) for band in range(4) for vtune in ("0.1", "1.0")] + [(1, "0.55")]
 GHZ = {
@@ -99,16 +100,7 @@ def write_all(nominal):
 
 def run(folder, capsys, monkeypatch, vdd=VDD):
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
-    code = tuning_figures.main([str(folder)])
-    captured = capsys.readouterr()
-    if code:
-        return code, captured.err
-    figures = {}
-    for line in captured.out.splitlines():
-        key, value = line.split(" = ")
-        assert key not in figures
-        figures[key] = float(value)
-    return code, figures
+    return run_main(tuning_figures.main, [str(folder)], capsys)
 
 
 def measured(folder, capsys, monkeypatch, vdd=VDD):
