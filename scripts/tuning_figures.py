@@ -94,6 +94,16 @@ def overlap_mhz(ghz):
     return min(counted or [value for _, value in pairs])
 
 
+def band_step_mhz(ghz):
+    # every code switches in one unit more, so at equal vtune the frequency falls with the code
+    steps = []
+    for band in range(3):
+        for vtune in ("0.1", "1.0"):
+            upper, lower = ghz[(band, vtune)], ghz[(band + 1, vtune)]
+            steps.append(GAP_MHZ if math.isnan(upper) or math.isnan(lower) else (upper - lower) * 1e3)
+    return min(steps)
+
+
 def figures(folder, vdd):
     settings = BAND_ENDS + [NOMINAL]
     results = {setting: measure(os.path.join(folder, f"tuning_band{setting[0]}_vt{setting[1]}.txt"), vdd)
@@ -111,6 +121,7 @@ def figures(folder, vdd):
         "f_high_ghz": max(running, default=math.nan),
         "f_nominal_ghz": ghz[NOMINAL],
         "overlap_mhz": overlap_mhz(ghz),
+        "band_step_mhz": band_step_mhz(ghz),
         "buffer_min_mv": min(result["buffer_mv"] for result in results.values()),
         "power_mw": max(result["power_mw"] for result in results.values()),
         "stress_oxide_v": max(result["oxide_v"] for result in results.values()),

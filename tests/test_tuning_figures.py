@@ -179,6 +179,34 @@ def test_dead_band_end_is_a_gap(tmp_path, capsys, monkeypatch, write_all):
     assert measured(tmp_path, capsys, monkeypatch)["overlap_mhz"] == -1000
 
 
+# band order
+
+def test_band_step_of_known_sines(tmp_path, capsys, monkeypatch, write_all):
+    assert measured(write_all(tmp_path), capsys, monkeypatch)["band_step_mhz"] == pytest.approx(100, abs=0.1)
+
+
+def test_codes_out_of_order_read_negative(tmp_path, capsys, monkeypatch, write_all):
+    # codes 1 and 2 trade their frequencies at vtune 0.1 V
+    write_all(tmp_path, {(1, "0.1"): {"ghz": 2.40}, (2, "0.1"): {"ghz": 2.50}})
+    assert measured(tmp_path, capsys, monkeypatch)["band_step_mhz"] == pytest.approx(-100, abs=0.1)
+
+
+@pytest.mark.parametrize("small", ["first", "last"])
+def test_band_step_smallest_either_order(tmp_path, capsys, monkeypatch, write_all, small):
+    # 40 MHz between the first two codes and 50 MHz between the last two, or the other way round
+    if small == "first":
+        changes = {(0, "1.0"): {"ghz": 2.70}, (3, "0.1"): {"ghz": 2.35}}
+    else:
+        changes = {(0, "1.0"): {"ghz": 2.71}, (3, "0.1"): {"ghz": 2.36}}
+    figures = measured(write_all(tmp_path, changes), capsys, monkeypatch)
+    assert figures["band_step_mhz"] == pytest.approx(40, abs=0.1)
+
+
+def test_dead_setting_breaks_the_order(tmp_path, capsys, monkeypatch, write_all):
+    write_all(tmp_path, {(2, "1.0"): {"tank": 0.0}})
+    assert measured(tmp_path, capsys, monkeypatch)["band_step_mhz"] == -1000
+
+
 # buffer, power, stress
 
 @pytest.mark.parametrize("low", [FIRST, LAST])

@@ -79,6 +79,7 @@ Run F is `bash .ci/run` on a clean clone of commit cb5b824 with `signoff run` on
 | lowest frequency reached | at most 2.35 GHz | 2.198 GHz | ff_hot |
 | highest frequency reached | at least 2.55 GHz | 2.620 GHz | ss_hot |
 | smallest band overlap | at least 0 MHz | 135 MHz | ss_hot |
+| smallest step between adjacent band codes (project row, added after run F) | at least 50 MHz | not in run F | |
 | start-up to within 10% of final amplitude | at most 500 ns | 221 ns | ss_hot |
 | buffer output, peak differential | at least 400 mV | 442 mV | ss_hot |
 | enabled power, divider off | at most 14 mW | 9.31 mW | tt |
@@ -99,7 +100,7 @@ Run F is `bash .ci/run` on a clean clone of commit cb5b824 with `signoff run` on
 | model, logic bench, reset test, flow | | not built, pending | |
 | phase noise at 1 MHz (stretch) | at most -112 dBc/Hz | not built, pending | |
 
-The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist). Run alone on the clone of run F it ended SIGNOFF PASS, with 8 of 8 settings oscillating at every corner and an area of 54,740 um2. The planted faults of run F: a band unit's switch gate tied to band0 in the schematic and the layout (band_overlap must fail), the first divider stage without its input offset (divider_idle must fail) and a substrate tie left out of the core layout (core_lu_b must fail).
+The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist). Run alone on the clone of run F it ended SIGNOFF PASS, with 8 of 8 settings oscillating at every corner and an area of 54,740 um2. The planted faults of run F: a band unit's switch gate tied to band0 in the schematic and the layout (band_overlap passed with it in run F, so the fault was not caught there; it now names band_step), the first divider stage without its input offset (divider_idle must fail) and a substrate tie left out of the core layout (core_lu_b must fail).
 
 ## Crossings
 

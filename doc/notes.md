@@ -15,6 +15,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **Tail filter above 2f0.** With an 8 um MIM at cs and 3.5 nH, cs held 0.19 to 0.22 pF and the tail resonated at 5.8 to 6.3 GHz at tt, above every 2f0 in band (4.7 to 5.1 GHz), so cs swung only 37 to 109 mV at 2f0. The MIM at cs is now 0.25 pF, which outweighs the pair's own source capacitance, and L_TAIL is 2.8 nH. The tuning bench's .ac of cs (tank nodes held to vdd, so that the coil's common-mode inductance behind the pair's gates stays out) puts the resonance at 5.054 GHz at tt and 5.247 GHz at ff_hot, 0.997 and 0.980 of twice the nominal frequency (schematic).
 
+- **Band fault no longer caught.** With the vvar replica the varactor swings each band further, and adjacent bands overlap by 135 MHz and more (run F), so a band unit's switch gate tied to band0 instead of band1 left no gap, and band_overlap passed with that fault. The row band_step now holds the smallest fall in frequency from one code to the next at equal vtune at 50 MHz or more. With the fault it read -132 MHz at tt (tuning bench on the patched copy with its core extracted again), since code 1 then switches in two units and code 2 one.
+
 ## Layout
 
 - **Band top short after extraction.** On the extracted core the macro's highest frequency was 2.584 GHz at ss_hot (tuning bench), against an aim of 2.60 GHz, because the layout adds about 92 fF of wiring per tank node and the finger fringe. The C_FIX halves went from 20.7 to 20.4 um (-43 fF differential), which gave 2.613 GHz at ss_hot and a lowest frequency of 2.288 GHz at ff_hot.
@@ -77,4 +79,3 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **Divider under mismatch at ss_hot.** With the repaired bias, 1 of 20 mismatch samples at ss_hot, 2.2 GHz makes 16 errors (run F; 3 of 80 in the run before). The first stage's tails carry about 421 uA against 600 uA designed there, with the tail out of saturation. One attempt so far: a den-gated foot under the first stage, which made it worse (3 of 20 samples failed).
 - **Drift over 10 us.** `make drift` on the bias netlist before its last change read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). One attempt so far: the bypass switch's well moved from vvar to vdd.
-- **Band fault no longer caught.** The wider varactor swing of the vvar replica gives overlaps of 135 MHz and more, so the planted swap of a band unit between codes 1 and 2 leaves no gap and band_overlap passes with it (run F). The fault needs a row that sees the order of the codes.
