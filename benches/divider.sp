@@ -1,12 +1,15 @@
 huitone divider, divide-by-four from the buffer outputs into the counter clock
 .include sg13g2_stdcell.spice
 
-* fin = 0 selects the idle case: no input, only the seeded noise
+* fin = 0 selects the idle case: no input, only the seeded noise. start = 1
+* selects the start from power-on: tm rises with the input already running
 .param vdd=1.2 vddd=1.2
 .param fin=2.45e9
+.param vpeak=0.4
+.param start=0
 .param idle={fin <= 0 ? 1 : 0}
 .param tcycle={idle ? 1/2.45e9 : 1/fin}
-.param swing={idle ? 0 : 0.2}
+.param swing={vpeak/2*(1 - idle)}
 .param vcm={vdd - 0.25}
 .csparam fin={fin}
 
@@ -18,10 +21,12 @@ vreference vref 0 {vdd}
 ireference vref iref 50u
 venable en_src 0 {vdd}
 renable en_src en 1k
-vtest tm_src 0 {vdd}
+* the rise sits off the noise source's 50 ps grid, where a shared breakpoint
+* stopped the run with a time step too small
+vtest tm_src 0 pwl(0 {start ? 0 : vdd} 1.013n {start ? 0 : vdd} 1.313n {vdd})
 rtest tm_src tm 1k
 
-* buffer outputs, 0.4 V peak differential behind 200 ohm per side
+* buffer outputs, vpeak peak differential (the 0.4 V floor) behind 200 ohm per side
 vsig_p sig_p 0 dc {vcm} sin({vcm} {swing} {1/tcycle} 0 0 0)
 vsig_n sig_n 0 dc {vcm} sin({vcm} {swing} {1/tcycle} 0 0 180)
 * 2 mV rms per side, far above the buffer's own noise, starts a divider that
@@ -55,13 +60,19 @@ cpins divclk 0 34f
 * settle 24 input cycles, then keep 64. with no input, one mismatch sample at
 * ss_cold switched divclk once while settling, 14 ns after the kick below, so
 * the idle case settles for 40 ns, well inside the 600 ns that the counter
-* waits before its gate opens
-.param settle={idle ? 40n : 24*tcycle}
-.tran {tcycle/50} {settle + 64*tcycle} {settle} {tcycle/20}
+* waits before its gate opens. from power-on the clock common modes charge
+* through their 26 kohm feeds, and the divider picks up 37 to 80 ns after tm
+* rises at the four corners, so that case settles for 100 ns and keeps 32
+.param settle={idle ? 40n : start ? 100n : 24*tcycle}
+.param window={start ? 32 : 64}
+.tran {tcycle/50} {settle + window*tcycle} {settle} {tcycle/20}
 
 * a 20 mV kick on both stages stands in for the mismatch of a real part,
-* because clock noise alone never breaks the symmetry of a simulated latch
-.ic v(xdivider.s1_p)={vdd - 0.14} v(xdivider.s1_n)={vdd - 0.16} v(xdivider.s2_p)={vdd - 0.14} v(xdivider.s2_n)={vdd - 0.16}
+* because clock noise alone never breaks the symmetry of a simulated latch.
+* from power-on there is no kick: the unpowered latches rest at vdd
+.param kick={start ? 0 : 0.02}
+.param rest={start ? 0 : 0.15}
+.ic v(xdivider.s1_p)={vdd - rest + kick/2} v(xdivider.s1_n)={vdd - rest - kick/2} v(xdivider.s2_p)={vdd - rest + kick/2} v(xdivider.s2_n)={vdd - rest - kick/2}
 
 .control
 set num_threads=1

@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 24
      - Changed-plan review, one run of the divider alone at ss_hot, 2.7 GHz, started from power-on with 0.38 V peak differential at its pins (0.4 V behind the buffer's 200 ohm loads): the divider stayed stalled for 40 ns and held divclk high. At 0.46 V it divided. The divider bench, which starts from a 20 mV kick, divides at 0.4 V.
      - moderate
-     - Not repaired yet. Suggested: a divider row at the buffer's 0.4 V floor from power-on, then a first-stage offset nearer 95 mV or more buffer swing at ss_hot.
-     - listed as ``divider_floor_swing`` in ``signoff/pending``
+     - No netlist change: the divider was not held by its offset but waited for its clock common modes, which charge through 26 kOhm feeds from idiv after tm rises. In a 400 ns run of the same case it divided from 74 ns, and with the present netlist it starts 37 to 80 ns after tm over the corners, well before the counter's gate opens 600 ns after tm. A stalled divider picked up a 0.38 V clock within 3.6 ns in 20 of 20 mismatch samples.
+     - row divider_start (from power-on at 0.38 V, 2.7 GHz, ss_hot and ss_cold)
    * - 25
      - Changed-plan review, the bias block alone at ss_cold with the core's loads: the one-shot lasted 489 ns and ended 498 ns after enable, level with the 0.5 us start-up deadline, although filt was within 5 mV of tdiode 161 ns after enable. c_os over 5 uA gives 0.89 us/V against 0.20 us/V for C_FILT over 100 uA, and the comparator trips at 0.521 V against tdiode at 0.468 V.
      - minor

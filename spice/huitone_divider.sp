@@ -63,9 +63,12 @@ xrb1_n bias1_n clk1_n vss rhigh w=0.5u l=8u b=0
 
 * first stage, 600 uA per latch into 1.2 kohm
 * the master's hold pair is three quarters of the slave's, which keeps the
-* stalled state static where the offset alone would leave a small limit cycle
-xmaster1 s1_n s1_p clk1_p clk1_n m1_p m1_n vbn vss vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=8u ngtrack=4 whold=6u nghold=3 lload=4.3u wtail=96u ngtail=24
-xslave1 m1_p m1_n clk1_n clk1_p s1_p s1_n vbn vss vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=8u ngtrack=4 whold=8u nghold=4 lload=4.3u wtail=96u ngtail=24
+* stalled state static where the offset alone would leave a small limit cycle.
+* 12 um track and hold pairs: at ss_hot the tails get only about 420 uA, and
+* with 8 um pairs the latch gain left a balanced, non-dividing state stable
+* at 2.2 GHz in some mismatch samples
+xmaster1 s1_n s1_p clk1_p clk1_n m1_p m1_n vbn vss vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=12u ngtrack=6 whold=9u nghold=3 lload=4.3u wtail=96u ngtail=24
+xslave1 m1_p m1_n clk1_n clk1_p s1_p s1_n vbn vss vdd vss huitone_cml_latch wclk=32u ngclk=16 wtrack=12u ngtrack=6 whold=12u nghold=6 lload=4.3u wtail=96u ngtail=24
 
 * second stage clock
 * ac-coupled like the first stage, so it needs an offset of its own to stay
