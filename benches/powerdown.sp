@@ -30,9 +30,12 @@ cmixer_n outn 0 100f
 
 .ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
 
+* a save inside the control block is dropped by every reset, so that every
+* vector would be kept
+.save i(vsupply)
+
 .control
 set num_threads=1
-save vsupply#branch
 set codes = ( 0 3 0 3 )
 set starts = ( 0 0 1 1 )
 let index = 0
