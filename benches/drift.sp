@@ -39,11 +39,13 @@ bnoise xdut.tank_p xdut.tank_n i = v(noise) * v(en) / {vdd}
 * trap as in the startup bench
 .options method=trap
 
+* a save inside the control block is dropped by every reset, so the list is a card
+.save v(xdut.tank_p) v(xdut.tank_n) v(en) v(xdut.filt) v(xdut.vvar_p) v(xdut.vvar_n)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tank_p) v(xdut.tank_n) v(en) v(xdut.filt) v(xdut.vvar_p) v(xdut.vvar_n)
 
 * the startup bench's steady reference, 40 ns from the enabled operating
 * point, then 10 us from power-down, enabled at 5 ns

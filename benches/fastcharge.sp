@@ -50,11 +50,13 @@ xtail_switch_ref ref_src vdd 0 0 sg13_lv_nmos w=320u l=0.13u ng=80
 vtail_ref tail_ref 0 0.4
 vgate_ref gate_ref 0 0.5
 
+* a save inside the control block is dropped by every reset, so the list is a card
+.save v(filt) v(tdiode) v(vvar_p) v(vvar_n) v(en) v(xdut.boostb) v(xdut.fc) i(vtail) i(vtail_ref)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(filt) v(tdiode) v(vvar_p) v(vvar_n) v(en) v(xdut.boostb) v(xdut.fc) i(vtail) i(vtail_ref)
 
 * leakage into filt against the settled, enabled operating point
 op

@@ -46,11 +46,13 @@ bnoise xdut.tank_p xdut.tank_n i = v(noise) * v(en) / {vdd}
 * 5 ps, reltol 1e-5 reference in frequency and amplitude
 .options method=trap
 
+* a save inside the control block is dropped by every reset, so the list is a card
+.save v(xdut.tank_p) v(xdut.tank_n) v(en) v(xdut.filt) v(xdut.xbias.fc)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tank_p) v(xdut.tank_n) v(en) v(xdut.filt) v(xdut.xbias.fc)
 
 * steady references from the enabled operating point, then wake-ups from
 * power-down, then sleeps of 10 ns, 150 ns and 2 us from the running state

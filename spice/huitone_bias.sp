@@ -57,8 +57,10 @@ xmn_td_off tdiode enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * divider current only in test mode
 xmp_div_on idiv denb idiv_src vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
-* noise filter, r_filt 1 Mohm with c_filt 20 pF in the core
-xrfilt tdiode filt vss rhigh w=0.5u l=34u b=9
+* noise filter, r_filt 1.1 Mohm with c_filt 20 pF in the core. The gate
+* current of m_tail (about 0.5 nA at mos ff, 1.32 V, -40 C) flows through it,
+* so it is rppd, which spreads by about 10% where rhigh reached 1.6 Mohm
+xrfilt tdiode filt vss rppd w=0.5u l=100u b=21
 * filt to vss in power-down, so that the tail carries no current. Two
 * devices in series, because one alone leaks about 2 nA from filt at ff_hot
 * and moves filt by 1 mV through r_filt
@@ -66,33 +68,42 @@ xmn_filt_off filt enb filt_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmn_filt_off_b filt_mid enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * fast-charge switch across r_filt; long devices, because filt settles
-* near 0.47 V at ss_cold, where a short transmission gate is nearly off
-xsfc_n tdiode fc filt vss sg13_lv_nmos w=20u l=1u ng=4
+* near 0.47 V at ss_cold, where a short transmission gate is nearly off.
+* The nmos is wide, because with its gate at vdd it carries the last
+* millivolts alone at the slow corners
+xsfc_n tdiode fc filt vss sg13_lv_nmos w=60u l=1u ng=12
 xsfc_p tdiode fcb filt vdd sg13_lv_pmos w=40u l=1u ng=8
 
 * one-shot: a 5 uA leg charges c_os until it reaches the gate voltage of an
-* nmos at the density of m_td, so that the pulse follows the time that
-* 100 uA takes to charge c_filt to tdiode, at any vdd, with a margin of 1.4
-* to 1.7 over the corners
+* nmos at four times the density of m_td. The pulse follows the time that
+* 100 uA takes to charge c_filt to tdiode at any vdd, and the higher density
+* adds the most where m_td has the least gm, which sets the last part of the
+* charge
 xmp_os os pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xcos os vss cap_cmim w=51.7u l=51.7u
+xcos os vss cap_cmim w=40u l=40u
 * empties c_os within a few ns of en falling, so that a short sleep still
 * gives a full pulse at the next wake-up
 xmos_reset os enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmn_os_cmp os_cmp os vss vss sg13_lv_nmos w=0.75u l=0.5u ng=1
-xmp_os_load os_cmp pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+xmp_os_load os_cmp pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * os_cmp is held low in power-down, so that the comparator's drain does not
 * leak and a pulse ends as en falls
 xmn_os_hold os_cmp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xinv_os os_cmp boostb vdd vss huitone_inv
+* three stages square the slow comparator edge, so that the bypass switches
+* are off before boost_late cuts the boost current and vvar_boost falls
+xinv_os os_cmp os_first vdd vss huitone_inv
+xinv_os_second os_first os_second vdd vss huitone_inv
+xinv_os_third os_second boostb vdd vss huitone_inv
 xinv_boostb boostb boost vdd vss huitone_inv
+xinv_boost boost boost_late vdd vss huitone_inv
 
-* s_fc opens slowly, its gates drawn towards tdiode through 400 kohm, so
-* that the charge leaving each channel returns to tdiode together with the
-* charge of its gate instead of landing on c_filt. In power-down both gates
+* s_fc opens slowly, its gates drawn towards tdiode through rhigh (150 kohm
+* for the nmos, three times wider, and 400 kohm for the pmos), so that the
+* charge leaving each channel returns to tdiode together with the charge of
+* its gate instead of landing on c_filt. In power-down both gates
 * sit at tdiode, which is at vss
 xmp_fc_on fc boostb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xrfc_off fc fc_off vss rhigh w=0.5u l=34u b=3
+xrfc_off fc fc_off vss rhigh w=0.5u l=45u b=0
 xmn_fc_off fc_off boostb tdiode vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmn_fcb_on fcb boost vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrfcb_off fcb fcb_off vss rhigh w=0.5u l=34u b=3
@@ -110,11 +121,11 @@ xmvvar_rep vvar_rep_d center vvar vdd sg13_lv_pmos w=32u l=0.5u ng=8
 xmn_vvar_off vvar_rep_d en_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvvar vvar vss cap_cmim w=36.5u l=36.5u
 
-* boost for the fast charge, 15 times the vvar leg into a replica 15 times
+* boost for the fast charge, 30 times the vvar leg into a replica 30 times
 * wider, so vvar_boost sits at vvar; vvar itself is never switched
-xmp_boost boost_src pbias_low vdd vdd sg13_lv_pmos w=300u l=0.5u ng=60
-xmp_boost_on vvar_boost boostb boost_src vdd sg13_lv_pmos w=48u l=0.5u ng=12
-xmboost_rep vss center vvar_boost vdd sg13_lv_pmos w=480u l=0.5u ng=120
+xmp_boost boost_src pbias_low vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
+xmp_boost_on vvar_boost boost_late boost_src vdd sg13_lv_pmos w=96u l=0.5u ng=24
+xmboost_rep vss center vvar_boost vdd sg13_lv_pmos w=960u l=0.5u ng=240
 
 * 1 Mohm feeds per varactor channel keep the resistor noise 6 dB under the goal
 xrvar_p vvar vvar_p vss rhigh w=0.5u l=34u b=9
@@ -124,8 +135,8 @@ xrvar_n vvar vvar_n vss rhigh w=0.5u l=34u b=9
 * in series keeps the switch from rectifying the channel swing. The switch's
 * well sits on vdd, because on any lower node its drain junction conducts on
 * the peaks of the channel swing
-xsvar_p vvar_boost boostb bypass_p vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xsvar_n vvar_boost boostb bypass_n vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xsvar_p vvar_boost boostb bypass_p vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xsvar_n vvar_boost boostb bypass_n vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xrbypass_p bypass_p vvar_p vss rppd w=1u l=9.6u b=0
 xrbypass_n bypass_n vvar_n vss rppd w=1u l=9.6u b=0
 
