@@ -135,5 +135,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - 25
      - Changed-plan review, the bias block alone at ss_cold with the core's loads: the one-shot lasted 489 ns and ended 498 ns after enable, level with the 0.5 us start-up deadline, although filt was within 5 mV of tdiode 161 ns after enable. c_os over 5 uA gives 0.89 us/V against 0.20 us/V for C_FILT over 100 uA, and the comparator trips at 0.521 V against tdiode at 0.468 V.
      - minor
-     - Not repaired yet. Suggested: c_os of about 2 pF, and the margin restated from a run with the M_TAIL gate load and the comparator's real trip point.
-     - listed as ``oneshot_length`` in ``signoff/pending``; rows startup and startup_freq_error hold the effect at 0.5 us
+     - The comparator runs at four times m_td's density, so the pulse lengthens where m_td's gm is lowest, with c_os of 2.4 pF, a 60 um S_FC NMOS and twice the channel boost. The pulse ends 206 to 340 ns after enable over the corners and crossings, with a margin of at least 1.27.
+     - rows fastcharge_margin (with its supply crossings), startup and startup_freq_error

@@ -1,6 +1,6 @@
 # Huitone
 
-Huitone is a 2.4 GHz LC voltage-controlled oscillator hard macro for a duty-cycled low-power radio on IHP SG13G2. An NMOS cross-coupled pair drives a 2 nH tank tuned by AC-coupled pMOS inversion-mode varactors and two switched MIM band bits. The tail current is filtered after Hegazi, Sjöland and Abidi, "A Filtering Technique to Lower LC Oscillator Phase Noise" (IEEE Journal of Solid-State Circuits, December 2001): a MIM capacitor shunts the tail mirror, and a tail inductor resonates the common-source node at twice the oscillation frequency. The tail mirror's gate carries a 1 MOhm, 20 pF noise filter whose capacitor is charged through a fast-charge switch at every wake-up, so the tank reaches full amplitude within 0.5 us of enable. A CML buffer drives the mixer. In test mode a CML divide-by-four and an LFSR counter measure the frequency against a 40 MHz tester clock and shift the count out, so a tester reads the frequency without an RF probe.
+Huitone is a 2.4 GHz LC voltage-controlled oscillator hard macro for a duty-cycled low-power radio on IHP SG13G2. An NMOS cross-coupled pair drives a 2 nH tank tuned by AC-coupled pMOS inversion-mode varactors and two switched MIM band bits. The tail current is filtered after Hegazi, Sjöland and Abidi, "A Filtering Technique to Lower LC Oscillator Phase Noise" (IEEE Journal of Solid-State Circuits, December 2001): a MIM capacitor shunts the tail mirror, and a tail inductor resonates the common-source node at twice the oscillation frequency. The tail mirror's gate carries a 1.1 MOhm, 20 pF noise filter whose capacitor is charged through a fast-charge switch at every wake-up, so the tank reaches full amplitude within 0.5 us of enable. A CML buffer drives the mixer. In test mode a CML divide-by-four and an LFSR counter measure the frequency against a 40 MHz tester clock and shift the count out, so a tester reads the frequency without an RF probe.
 
 All devices are sg13_lv, for 1.08 to 1.32 V and -40 to 85 C. The tank coil (2 nH, Q of 10) and the tail inductor (Q of 8) are lumped models outside the drawn core.
 
@@ -55,7 +55,7 @@ All devices are sg13_lv, for 1.08 to 1.32 V and -40 to 85 C. The tank coil (2 nH
 | counter | `rtl/huitone_count.sv` | tclk tm divclk tdo tvalid (logic on vddd, in d_cosim through Verilator) |
 | top | `spice/huitone.sp` | huitone_analog (the analog blocks and `spice/huitone_wires.sp`) and huitone (with the counter) |
 
-The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. A 0.25 pF MIM at cs and L_TAIL of 2.65 nH resonate the common-source node at twice the nominal frequency. The varactor channels are fed from vvar through 1 MOhm each. vvar comes from a PMOS source follower that replicates the varactor (l 0.5 um, well on vdd) at its mid-curve current density, driven from 0.38 V across rppd, so that the varactor's C-V midpoint stays near vtune 0.4 V at every corner. At every wake-up a one-shot closes S_FC across R_FILT and connects both channels to vvar_boost, a wider copy of the vvar follower. A 5 uA leg charges the one-shot's MIM until the ramp reaches the gate voltage of an NMOS at the current density of M_TD, which is what C_FILT is charged to, so the pulse follows the charge time at any supply. S_FC then opens on slow ramps of both gates towards tdiode. In power-down the vvar follower's drain opens, so the channels keep their charge, and power-down switches under the tail mirror, the bias legs and the divider's second stage keep the leakage low. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The converter is two opposite-phase mirror-loaded pairs squared by cross-coupled inverters, with a driver sized for 40 fF of wire and eleven flip-flop clock pins. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
+The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. A 0.25 pF MIM at cs and L_TAIL of 2.65 nH resonate the common-source node at twice the nominal frequency. The varactor channels are fed from vvar through 1 MOhm each. vvar comes from a PMOS source follower that replicates the varactor (l 0.5 um, well on vdd) at its mid-curve current density, driven from 0.38 V across rppd, so that the varactor's C-V midpoint stays near vtune 0.4 V at every corner. At every wake-up a one-shot closes S_FC across R_FILT and connects both channels to vvar_boost, a wider copy of the vvar follower. A 5 uA leg charges the one-shot's MIM until the ramp reaches the gate voltage of an NMOS at four times the current density of M_TD, so the pulse follows the time that C_FILT takes to charge to tdiode at any supply, and lengthens where M_TD's gm is lowest. Three inverters square the pulse's end, so the bypass switches open before the boost current is cut. S_FC then opens on slow ramps of both gates towards tdiode. R_FILT is rppd, because the tail mirror's gate current flows through it and rhigh spreads too far over the corners. In power-down the vvar follower's drain opens, so the channels keep their charge, and power-down switches under the tail mirror, the bias legs and the divider's second stage keep the leakage low. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The converter is two opposite-phase mirror-loaded pairs squared by cross-coupled inverters, with a driver sized for 40 fF of wire and eleven flip-flop clock pins. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
 
 ## Core layout
 

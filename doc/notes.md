@@ -46,8 +46,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Channels discharging through power-down.** With vvar pulled down in power-down, the channels discharged through the 1 MOhm feeds for microseconds, and their coupling MIMs drew about 0.97 uA from vdd 2 us after en fell (ff_hot). The vvar follower's drain now opens in power-down, so vvar and the channels hold their charge. The mirror legs, the comparator and the filt pull-down were stacked or held, which brings the bias block's share of the static current at ff_hot to 0.10 uA.
 - **Trap stopped by a voltage-source trrandom.** With the tank noise as a trrandom voltage source into a B source, every start-up run from power-down stopped at its first noise sample with 'timestep too small', with gear as well. A trrandom current into 1 ohm works.
 - **Bypass junction rectifying the channel swing.** With the bypass switch's well on vvar, its drain junction was forward-biased on every peak of the channel swing at ff_hot, band 0, and the channel mean fell about 3 mV/us. The well is now on vdd, and with vvar at 0.73 to 0.96 V the switch still conducts.
+- **Fast-charge pulse level with the start-up deadline.** The one-shot tripped at the gate voltage of an NMOS at m_td's density. That voltage is highest at ss_cold, but the last millivolts of the charge follow 1/gm of m_td, which is lowest at the hot corners, so a pulse just long enough at ff_hot and 1.08 V (margin 1.27) lasted 448 ns at ss_cold and ended level with the 0.5 us deadline. The comparator now runs at four times m_td's density with c_os of 40 x 40 um, the S_FC NMOS is 60 um and the channel boost twice as strong. The pulse ends 206 to 340 ns after enable over the corners and crossings, with a margin of at least 1.27 (fastcharge bench, schematic bias, ff_hot at 1.08 V).
+- **Gate current of the tail mirror through rhigh.** At mos ff with res and cap wcs, 1.32 V and -40 C, 0.49 nA of m_tail gate current ran through an R_FILT of rhigh at 1.63 MOhm and moved the tail current by 1.007% (every other device on filt leaks under 3 pA there). R_FILT is now 1.125 MOhm of rppd at tt, 1.00 to 1.25 MOhm over the corners, which gives 0.755% there and 0.18% at ff_hot (fastcharge bench, crossings configuration).
+- **Channels pulled down as the pulse ended.** The bypass switches and the boost source shared one slow boostb edge, about 10 ns, so vvar_boost fell while the switches still conducted, and the channels were left about 17 mV under vvar at ff_hot, band 0. They then relaxed through the 1 MOhm feeds over the 10 us drift window, which read 6.2 MHz on the older netlist. The edge is now squared by three inverters and the boost is cut one stage later. A band 0 deck cut from the drift bench then read 1.62 MHz of frequency drift at ff_hot and 0.39% of amplitude drift at ss_cold, where the older netlist read 1.62% because the pulse ended about 455 ns after enable and the 0.5 us reading fell on the step as the bypass opened. At ff_hot the channels still creep up 16 mV over the 10 us, because with the tank running their mean settles about 20 mV above vvar, and the rectifying path is not found yet.
 
 ## Benches
+
+- **Save lists lost at reset.** The start-up, drift, fast-charge and power-down decks gave their `save` inside the control block and then ran `reset` before each analysis, and `reset` drops such a list, so every vector was kept. A 10 us drift run held 9.5 to 12.5 GB and two of them were killed by the kernel for lack of memory. The lists are now `.save` cards, which outlast a reset. At tt the power-down bench's CPU time did not change (56 and 58 s), so this cures the memory and not the cost.
 
 - **Start-up from round-off.** At ss_cold the tank did not start at band 3 within 560 ns of enable, and at band 0 only after 340 ns, although filt had settled by 200 ns. The 1 mV on the tank had died away while the tail current was still off, and a noiseless transient has nothing else to grow from. The startup and count benches now carry a seeded gaussian noise current across the tank, about 10 pA/rtHz, and ss_cold then settles within 197 ns.
 - **Filter error read during the switch's kick.** Read at the instant the fast-charge pulse falls, |tdiode - filt| was 64 mV at tt, because the opening switch kicks the small tdiode node while C_FILT hardly moves. The error is now read 20 ns later, once tdiode has recovered, which gives 3.0 mV at tt and 1.1 mV at ss_cold.
@@ -79,4 +84,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Open
 
-- **Drift over 10 us.** `make drift` on the bias netlist before its last change read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). One attempt so far: the bypass switch's well moved from vvar to vdd.
+- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse, and a band 0 deck cut from the drift bench then read 1.62 MHz at ff_hot and 0.39% at ss_cold. The whole `make drift` on that netlist is not recorded yet, so both rows stay open.
