@@ -104,24 +104,32 @@ The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own
 
 ## Crossings
 
-Run X is `signoff sim -j 2 signoff/crossings/huitone_crossings.toml tuning fastcharge powerdown divider` (the benches of `make crossings`) with the divider also at `--at fin=2.1e9,2.45e9,2.9e9,0`, on commit 1f318a1, with the extracted core. Its four corners are ss at -40 C and 1.32 V (ss_cold_hv), ff at 85 C and 1.08 V (ff_hot_lv), mos ss with res and cap bcs at 1.08 V and 85 C (ss_bcs_hot), and mos ff with res and cap wcs at 1.32 V and -40 C (ff_wcs_cold).
+Run Z is `signoff sim -j 4 signoff/crossings/huitone_crossings.toml tuning fastcharge powerdown divider` (the benches of `make crossings`), with the divider run again at `--at fin=2.1e9,2.45e9,2.9e9,0`, on a clone of commit 57a228f, with the extracted core and the schematics of the other blocks. Its four corners are ss at -40 C and 1.32 V (ss_cold_hv), ff at 85 C and 1.08 V (ff_hot_lv), mos ss with res and cap bcs at 1.08 V and 85 C (ss_bcs_hot), and mos ff with res and cap wcs at 1.32 V and -40 C (ff_wcs_cold). The configuration holds filt_leakage and fastcharge_margin as rows at every crossing. Every figure below is met.
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|
 | settings that oscillate | 8 | 8 | 8 | 8 | 8 |
-| lowest frequency, GHz | at most 2.35 | 2.026 | 2.196 | 2.205 | 2.017 |
-| highest frequency, GHz | at least 2.55 | 2.624 | 2.821 | 2.826 | 2.615 |
-| smallest band overlap, MHz | at least 0 | 144 | 142 | 133 | 152 |
-| buffer output, mV | at least 400 | 578 | 490 | 426 | 649 |
-| tail resonance over twice the nominal frequency | 0.9 to 1.1 | 1.018 | 1.004 | 0.991 | 1.030 |
-| largest gate voltage of a tank device, V | at most 1.65 | 1.34 | 1.12 | 1.10 | 1.43 |
-| fast-charge pulse over charge time | at least 1.2 | 1.66 | 1.27 | 1.41 | 1.36 |
-| tail current moved by leakage into filt, % | at most 1 (at ff_hot) | 0.18 | 0.31 | 0.02 | 1.007 |
-| power-down current, worst reading, uA | at most 2 | 0.13 | 0.79 | 0.14 | 0.16 |
-| divider errors at 2.1, 2.45 and 2.9 GHz | 0 | 0 (run Y) | 0 | 0 | 0 |
-| divided-clock edges with no input | 0 | 0 (run Y) | 0 | 0 | 0 |
+| lowest frequency, GHz | at most 2.35 | 2.025 | 2.195 | 2.204 | 2.016 |
+| highest frequency, GHz | at least 2.55 | 2.623 | 2.820 | 2.825 | 2.614 |
+| smallest band overlap, MHz | at least 0 | 144 | 142 | 132 | 152 |
+| smallest band step, MHz | at least 50 | 85 | 88 | 88 | 85 |
+| buffer output, mV | at least 400 | 577 | 489 | 425 | 648 |
+| tail resonance over twice the nominal frequency | 0.9 to 1.1 | 1.019 | 1.004 | 0.992 | 1.030 |
+| largest gate voltage of a tank device, V | at most 1.65 | 1.34 | 1.11 | 1.10 | 1.43 |
+| fast-charge pulse over charge time | at least 1.2 | 1.45 | 1.27 | 1.34 | 1.28 |
+| tail current moved by leakage into filt, % | at most 1 | 0.14 | 0.18 | 0.02 | 0.755 |
+| power-down current, worst reading, uA | at most 2 | 0.13 | 0.82 | 0.15 | 0.16 |
+| divider errors at 2.1, 2.45 and 2.9 GHz | 0 | 0 | 0 | 0 | 0 |
+| divided-clock duty error, % | at most 10 | 1.02 | 2.00 | 4.80 | 0.51 |
+| divided-clock edges with no input | 0 | 0 | 0 | 0 | 0 |
 
-In run X the divider bench of that commit left tdiode and ibuf unloaded, and the bias had no operating point at ss_cold_hv. The bench now loads both with the devices that the core and the buffer put there, and run Y is the divider alone at ss_cold_hv on commit cb5b824 (duty error at most 0.9%). One entry is open and listed in `signoff/pending`: at ff_wcs_cold the leakage into filt moves the tail current by 1.007%, just over the 1% that the plan sets at ff_hot (0.32% there).
+Two crossing misses of earlier runs were repaired. In run X (commit 1f318a1) the leakage into filt moved the tail current by 1.007% at ff_wcs_cold, because the tail mirror's gate current ran through an R_FILT of rhigh at 1.63 MOhm there; R_FILT is now rppd. In the same run the divider bench left tdiode and ibuf unloaded and the bias had no operating point at ss_cold_hv; the bench now loads both with the devices that the core and the buffer put there.
+
+## Mismatch
+
+The divider is the block whose function rests on matching: each CML latch must regenerate against its own offset, and with no input the built-in offsets of the two stages (120 and 95 mV at the clock gates) must outweigh random offsets in both stages and the converter, or the idle divider toggles divclk. It is sampled with the kit's mismatch models and fixed seeds, 20 samples at ss_hot and ff_hot, in the locked row divider_mismatch (2.2 and 2.7 GHz) and the row divider_idle_mismatch (no input).
+
+The other blocks are not sampled, because their function does not rest on matching, and the figures below are hand estimates, not runs. The pair's offset shifts the tank's common mode and duty slightly but does not stop the oscillation, whose start-up within about 200 ns at every corner shows a loop gain well above one. The tail mirror's ratio error moves the tail current by a few percent and the amplitude with it, inside the buffer's margin. The one-shot compares a ramp with a small NMOS scaled from M_TD, and a threshold spread of about 8 mV for its 0.75 x 0.5 um device moves the ramp, about 2 mV/ns, by some 4 ns in a pulse of 206 to 340 ns, against a margin of at least 27%. vvar_boost and vvar come from followers of one ratio, whose offset of one to two millivolts for their 32 x 0.5 um and larger devices leaves the channels that far from vvar when the pulse ends.
 
 ## Drift
 
