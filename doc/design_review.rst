@@ -137,3 +137,5 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - The comparator runs at four times m_td's density, so the pulse lengthens where m_td's gm is lowest, with c_os of 2.4 pF, a 60 um S_FC NMOS and twice the channel boost. The pulse ends 206 to 340 ns after enable over the corners and crossings, with a margin of at least 1.27.
      - rows fastcharge_margin (with its supply crossings), startup and startup_freq_error
+
+A second review of the changed plan, again by a reviewer given only the specification and the changes (the one-shot at four times m_td's density with its squared edge and late boost cut, the 60 um S_FC NMOS, R_FILT of rppd, and the divider's wider first-stage pairs), showed no fault. It ran the fastcharge bench at every corner and crossing (lowest margin 1.27 at ff_hot and 1.08 V), a bias deck of its own for sleeps of 10 and 150 ns and for en falling mid-pulse at ff_hot and 1.08 V and at ss_cold (full pulses, filt within 0.9 mV and the channels within 2.6 mV of settled), the startup bench at ss_cold (settling at most 193 ns), and the divider at ss_hot up to 3.3 GHz with 20 mismatch samples (0 errors). Two side effects break no row and are recorded: the boost's cut kicks vvar down by 57 mV for about 50 ns at ff_hot and 1.08 V, which moves the channels by under 1 mV through their 1 MOhm feeds, and at mos ff with res and cap wcs, -40 C the settled channels sit 7 mV under vvar from varactor gate leakage at vtune 0.1 V, so they relax by that much over about 9 us after each pulse.
