@@ -55,14 +55,16 @@ set wr_singlescale
 set wr_vecnames
 
 * steady references from the enabled operating point, then wake-ups from
-* power-down, then sleeps of 10 ns, 150 ns and 2 us from the running state
+* power-down, then sleeps of 10 ns, 150 ns and 2 us from the running state.
+* each wake-up runs 545 ns, past the frequency window that ends 520 ns
+* after en rises
 set files = ( steady_band3_vt0.1.txt steady_band0_vt1.0.txt startup_fresh_band3_vt0.1.txt startup_fresh_band0_vt1.0.txt startup_sleep10n.txt startup_sleep150n.txt startup_sleep2u.txt )
 set codes = ( 3 0 3 0 3 3 3 )
 set tunes = ( 0.1 1.0 0.1 1.0 0.1 0.1 0.1 )
 set starts = ( 1 1 0 0 1 1 1 )
 set falls = ( 1u 1u 1n 1n 40n 40n 40n )
 set rises = ( 2u 2u 5n 5n 50n 190n 2.04u )
-set stops = ( 40n 40n 620n 620n 665n 805n 2.655u )
+set stops = ( 40n 40n 550n 550n 595n 735n 2.585u )
 let index = 0
 foreach file $files
   let index = index + 1

@@ -34,8 +34,10 @@ xinv_den den denb vdd vss huitone_divider_inv
 * bias string from idiv: clock common modes above the tail diode
 * 95 mV to the second stage's low tap
 xr_offset2 idiv bias2_n vss rppd w=1u l=3.6u b=0
-* 25 mV more to the first stage's low tap, 120 mV in all
-xr_offset1 bias2_n bias1_n vss rppd w=1u l=0.7u b=0
+* 45 mV more to the first stage's low tap, 140 mV in all. At 120 mV one
+* mismatch sample at ss_hot kept a limit cycle of 60 mV in the stalled first
+* stage, which toggled the second stage after 25 ns
+xr_offset1 bias2_n bias1_n vss rppd w=1u l=1.54u b=0
 * 2.6 kohm puts the clock common mode a tail saturation voltage above vbn
 xr_cm bias1_n vbn vss rppd w=1u l=9.9u b=0
 * 100 uA at 6 uA/um, moderate inversion for low tail saturation voltages
@@ -56,7 +58,7 @@ xconv_foot conv_foot den vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 * 1 pF, about ten times the clock gates, so the buffer's swing reaches them
 xcc1_p outp clk1_p cap_cmim w=25.8u l=25.8u
 xcc1_n outn clk1_n cap_cmim w=25.8u l=25.8u
-* 26 kohm feeds; clk1_p sits 120 mV above clk1_n, so with no input the
+* 26 kohm feeds; clk1_p sits 140 mV above clk1_n, so with no input the
 * master stays transparent and the slave holds instead of running free
 xrb1_p idiv clk1_p vss rhigh w=0.5u l=8u b=0
 xrb1_n bias1_n clk1_n vss rhigh w=0.5u l=8u b=0

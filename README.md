@@ -127,7 +127,7 @@ Two crossing misses of earlier runs were repaired. In run X (commit 1f318a1) the
 
 ## Mismatch
 
-The divider is the block whose function rests on matching: each CML latch must regenerate against its own offset, and with no input the built-in offsets of the two stages (120 and 95 mV at the clock gates) must outweigh random offsets in both stages and the converter, or the idle divider toggles divclk. It is sampled with the kit's mismatch models and fixed seeds, 20 samples at ss_hot and ff_hot, in the locked row divider_mismatch (2.2 and 2.7 GHz) and the row divider_idle_mismatch (no input).
+The divider is the block whose function rests on matching: each CML latch must regenerate against its own offset, and with no input the built-in offsets of the two stages (140 and 95 mV at the clock gates) must outweigh random offsets in both stages and the converter, or the idle divider toggles divclk. It is sampled with the kit's mismatch models and fixed seeds, 20 samples at ss_hot and ff_hot, in the locked row divider_mismatch (2.2 and 2.7 GHz) and the row divider_idle_mismatch (no input).
 
 The other blocks are not sampled, because their function does not rest on matching, and the figures below are hand estimates, not runs. The pair's offset shifts the tank's common mode and duty slightly but does not stop the oscillation, whose start-up within about 200 ns at every corner shows a loop gain well above one. The tail mirror's ratio error moves the tail current by a few percent and the amplitude with it, inside the buffer's margin. The one-shot compares a ramp with a small NMOS scaled from M_TD, and a threshold spread of about 8 mV for its 0.75 x 0.5 um device moves the ramp, about 2 mV/ns, by some 4 ns in a pulse of 206 to 340 ns, against a margin of at least 27%. vvar_boost and vvar come from followers of one ratio, whose offset of one to two millivolts for their 32 x 0.5 um and larger devices leaves the channels that far from vvar when the pulse ends.
 

@@ -79,6 +79,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Idle edges under mismatch.** Equal converter pairs left divclk near mid-rail when a stalled divider rested balanced, and a 40 mV limit cycle of the first stage at ss_cold toggled the second stage at its 70 mV offset. Unequal pairs (3 and 5 um) and a 95 mV second-stage offset gave 0 edges in 60 samples at ss_cold, ss_hot and ff_hot.
 - **Foot under the first stage.** A den-gated foot under every tail cut the divider's leakage at ff_hot from 0.43 to 0.18 uA, but the first stage then fell into a state that does not divide at ss_hot, 2.2 GHz, in 3 of 20 samples. Only the second stage and the converter have feet, which gives 0.34 uA.
 - **First stage resting balanced under mismatch.** In one mismatch sample at ss_hot, 2.2 GHz (seed 11), the first stage settled balanced after the kick, its outputs within 40 mV of each other near 0.81 V, and never divided (16 errors, run F). At that balance the 8 um track and hold pairs need about 0.66 V of gate voltage, which leaves the tails at 0.13 V against a saturation voltage of 0.18 V (411 uA), and the latch could not leave the balanced state within its 227 ps hold phase. Two attempts failed: a den-gated foot under the first stage (3 of 20 samples failed) and every tail and the diode at half the density (vbn and the clock common mode fell 54 mV, the tails gained nothing, and the sample failed again at 0.3 V). With 12 um track pairs and 12 and 9 um hold pairs, the gain at the same current clears it: 0 of 80 mismatch runs fail at ss_hot and ff_hot, 2.2 and 2.7 GHz, and at 0.3 V, ss_hot, 2.2 GHz 0 of 11 seeds fail against 10 of 11 before (divider bench, schematic divider, extracted core).
+- **Idle first stage cycling under mismatch.** With the 12 um pairs, one mismatch sample at ss_hot with no input (seed 13, drawn after the bias gained devices) kept a limit cycle of about 60 mV in the stalled first stage, which toggled the second stage 25 ns into the window, so divider_idle_mismatch read 2 edges in a CI run of commit 57a228f. The first stage's offset went from 120 to 140 mV. The same sample then held divclk still for 160 ns with the first stage's cycle near 40 mV, under the second stage's 95 mV, and every divider row was met again at every corner, with 20 mismatch samples (divider bench, schematic divider, extracted core).
 - **Divider slow to start from power-on.** Started from tm at ss_hot, 2.7 GHz and 0.38 V, the divider gave no edges for about 70 ns, because its clock nodes charge through 26 kOhm feeds from idiv, not because the offset held it. It divides 37 to 80 ns after tm over the corners, well before the counter's gate opens. Halving the feeds brought ss_cold only from 80 to 52 ns and was not kept. The bench's start case (row divider_start) covers it.
 - **Count cost.** The count bench cost 25 CPU minutes a corner. Trap with `xtrtol=7`, a 50 ps maximum step, `.save` of the six vectors read and tank noise in 200 ps steps bring it to about 7 to 10 minutes.
 
