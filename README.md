@@ -70,37 +70,40 @@ The core (pair, varactors, band units, C_FIX, tail mirror with its power-down sw
 
 ## Results
 
-Run F is `bash .ci/run` on a clean clone of commit cb5b824 with `signoff run` on both configurations inside it. In it every macro bench simulates the extracted core (the merged netlist of `make extract`, with every capacitor that Magic extracted) and the schematics of the bias, buffer and divider, with the wire-load estimates of `spice/huitone_wires.sp` between the blocks; signoff's table calls this "met on the schematic", because three blocks are not drawn. Each figure is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. Rows that run F does not meet are listed in `signoff/pending`.
+Run H is `bash .ci/run` on a clean clone of commit 0ea15fa, which ends with `signoff run` on both configurations. In it every macro bench simulates the extracted core (the merged netlist of `make extract`, with every capacitor that Magic extracted) and the schematics of the bias, buffer and divider, with the wire-load estimates of `spice/huitone_wires.sp` between the blocks; signoff's table calls this "met on the schematic", because three blocks are not drawn. Each figure is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. `signoff/huitone.toml` ended SIGNOFF OPEN, with only the parts of `signoff/pending` that are not built yet failing, and `signoff/huitone_core.toml` ended SIGNOFF PASS.
 
 | row | limit | worst | where |
 |---|---|---|---|
 | nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | 2.475 GHz | tt |
 | settings that oscillate | 8 | 8 | every corner |
 | lowest frequency reached | at most 2.35 GHz | 2.198 GHz | ff_hot |
-| highest frequency reached | at least 2.55 GHz | 2.620 GHz | ss_hot |
+| highest frequency reached | at least 2.55 GHz | 2.619 GHz | ss_hot |
 | smallest band overlap | at least 0 MHz | 135 MHz | ss_hot |
-| smallest step between adjacent band codes (project row, added after run F) | at least 50 MHz | not in run F | |
-| start-up to within 10% of final amplitude | at most 500 ns | 221 ns | ss_hot |
-| buffer output, peak differential | at least 400 mV | 442 mV | ss_hot |
-| enabled power, divider off | at most 14 mW | 9.31 mW | tt |
-| power-down current, worst of every reading | at most 2 uA | 0.868 uA | ff_hot |
+| smallest step between adjacent band codes (project row) | at least 50 MHz | 84.5 MHz | ss_cold |
+| start-up to within 10% of final amplitude | at most 500 ns | 206 ns | ff_hot |
+| buffer output, peak differential | at least 400 mV | 440 mV | ss_hot |
+| enabled power, divider off | at most 14 mW | 9.33 mW | tt |
+| power-down current, worst of every reading | at most 2 uA | 0.896 uA | ff_hot |
 | divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner |
-| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 16 in 1 of 80 samples (missed, pending) | ss_hot, 2.2 GHz |
-| count error, en and tm raised together | at most 1 count | 0.62 | ff_hot |
+| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 0 in 80 samples | ss_hot, ff_hot |
+| count error, en and tm raised together | at most 1 count | 0.25 | tt |
 | tail resonance over twice the nominal frequency (project row) | 0.9 to 1.1 | 1.007 to 1.012 | every corner |
-| filt against its own settled value when S_FC opens (project row) | at most 5 mV | 0.72 mV | ss_hot |
-| frequency error 0.5 us after enable (project row) | at most 10 MHz | 2.39 MHz | ff_hot |
+| filt against its own settled value when S_FC opens (project row) | at most 5 mV | 1.09 mV | ss_hot |
+| frequency error 0.5 us after enable (project row) | at most 10 MHz | 2.91 MHz | ff_hot |
 | fast-charge pulse over its charge time (project rows) | at least 1.2 | 1.27 | ff_hot at 1.08 V |
-| tail current moved by leakage into filt (project row) | at most 1% | 0.32% | ff_hot |
+| tail current moved by leakage into filt (project row) | at most 1% | 0.27% | tt |
 | divider errors at 2.1 and 2.9 GHz (project row) | 0 | 0 | every corner |
+| divider from power-on at 0.38 V, 2.7 GHz (project row) | 0 | 0 | ss_hot, ss_cold |
 | divided-clock edges with no input, and under mismatch at ss_hot and ff_hot (project rows) | 0 | 0 | every corner and sample |
-| divided clock's duty error and swing (project rows) | at most 10%, at least 90% | 3.7%, 103.8% | ss_hot, ff_hot |
+| divided clock's duty error and swing (project rows) | at most 10%, at least 90% | 3.9%, 103.8% | ss_hot, ff_hot |
 | largest gate voltage of a tank device (project row) | at most 1.65 V | 1.34 V | ff_hot |
-| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.26 V | ff_hot |
+| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.25 V | ff_hot |
 | model, logic bench, reset test, flow | | not built, pending | |
 | phase noise at 1 MHz (stretch) | at most -112 dBc/Hz | not built, pending | |
 
-The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist). Run alone on the clone of run F it ended SIGNOFF PASS, with 8 of 8 settings oscillating at every corner and an area of 54,740 um2. The planted faults of run F: a band unit's switch gate tied to band0 in the schematic and the layout (band_overlap passed with it in run F, so the fault was not caught there; it now names band_step), the first divider stage without its input offset (divider_idle must fail) and a substrate tie left out of the core layout (core_lu_b must fail).
+The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist), SIGNOFF PASS in run H, with 8 of 8 settings oscillating at every corner and an area of 54,740 um2. Every planted fault of run H was caught: a band unit's switch gate tied to band0 in the schematic and the layout (band_step fails), the first divider stage without its input offset (divider_idle fails) and a substrate tie left out of the core layout (core_lu_b fails).
+
+Run G, the CI run of the commit before (57a228f), failed on divider_idle_mismatch: one sample at ss_hot made 2 idle edges, which the first stage's larger offset in 0ea15fa repaired (`doc/notes.md`).
 
 ## Crossings
 
@@ -133,14 +136,16 @@ The other blocks are not sampled, because their function does not rest on matchi
 
 ## Drift
 
-`make drift` runs the enabled macro for 10 us at ff_hot and ss_cold, at band 3 with vtune 0.1 V and band 0 with vtune 1.0 V, and compares amplitude and frequency 0.5 us after enable with the end of the run (rows drift_amplitude, at most 1%, and drift_frequency, at most 2 MHz, of `signoff/drift/huitone_drift.toml`). It was run once, on the schematic core and on the bias netlist before its last change (the one-shot MIM from 54.5 to 51.7 um and the channel bypass resistor from 2.5 kOhm of rhigh to rppd), and each corner took more than an hour of one core. Both rows were missed and are listed in `signoff/pending`.
+`make drift` runs the enabled macro for 10 us at ff_hot and ss_cold, at band 3 with vtune 0.1 V and band 0 with vtune 1.0 V, and compares amplitude and frequency 0.5 us after enable with the end of the run (rows drift_amplitude, at most 1%, and drift_frequency, at most 2 MHz, of `signoff/drift/huitone_drift.toml`). Run D1 is `make drift` on a clone of commit 176a6c1, whose bias netlist is the present one, with the extracted core. Its figures below were read from the run folders by the bench's own script while the last case was still running. A run takes 25 to 80 minutes of one core, and ran slower beside the CI runs.
 
 | corner | setting | amplitude, 0.5 us against 10 us | frequency, 0.5 us against 10 us |
 |---|---|---|---|
-| ff_hot | band 3, vtune 0.1 V | 0.24% | 0.40 MHz |
-| ff_hot | band 0, vtune 1.0 V | 0.03% | 6.22 MHz |
-| ss_cold | band 3, vtune 0.1 V | 0.59% | 0.31 MHz |
-| ss_cold | band 0, vtune 1.0 V | 1.62% | 0.83 MHz |
+| ff_hot | band 3, vtune 0.1 V | 0.73% | 0.90 MHz |
+| ff_hot | band 0, vtune 1.0 V | not finished in run D1 | not finished in run D1 |
+| ss_cold | band 3, vtune 0.1 V | 0.49% | 0.03 MHz |
+| ss_cold | band 0, vtune 1.0 V | 0.40% | 0.26 MHz |
+
+An earlier run on an older bias netlist and the schematic core read 6.22 MHz at ff_hot, band 0 and 1.62% at ss_cold, band 0, both missed. A band 0 deck cut from the drift bench read 1.62 MHz and 0.52% at ff_hot on the present bias netlist, so the case still running is the one with the least margin. Both rows stay in `signoff/pending` until a whole `make drift` is recorded.
 
 ## Set-up
 
@@ -179,19 +184,19 @@ Two commands, from a clone on a machine with the tools below:
 
 ## CI time
 
-Run F took 27.7 minutes of wall time on 8 cores, with two unrelated ngspice processes beside it, and 8,792 s of user plus 48 s of system CPU time (`/usr/bin/time` around `bash .ci/run`): 147.3 CPU minutes. It stopped at the failing band_gate_wrong_bit fault, before `signoff/huitone_core.toml`, which took 52 s of CPU when run alone on the same clone (SIGNOFF PASS). Together that is 148.2 CPU minutes, inside the 150 that a 2-core machine allows within its 2-hour limit, with little to spare; `ci_two_cores` stays in `signoff/pending` until a whole green run is measured.
+Run H took 31.9 minutes of wall time on 8 cores and 9,480 s of user plus 55 s of system CPU time (`/usr/bin/time` around `bash .ci/run`, both configurations and every fault): 158.9 CPU minutes. That is over the 150 CPU minutes that a 2-core machine allows within its 2-hour limit, so `ci_two_cores` stays in `signoff/pending`. Two ngspice processes of `make drift` ran beside it for the whole run and one start-up bench for its first 10 minutes, and run G, under a heavier load, read 172.2 CPU minutes, so a share of the excess may be contention. Run F read 148.2 CPU minutes with the core configuration, under two unrelated processes, before the band_step, divider_start and larger bias netlists.
 
-The table gives each bench's time per corner in run F, from the time stamps of its run folders. ngspice runs on one thread, but the machine was somewhat oversubscribed, so these are upper bounds on CPU. The count folders were emptied by a later run before they were read; in the previous whole run (commit 1f318a1) the count processes at tt and ff_hot had used 9.1 and 8.9 CPU minutes while still running, and a run at tt alone on the extracted core took 9.1 CPU minutes.
+The table gives each bench's time per corner in run H, from the time stamps of its run folders. ngspice runs on one thread, but the machine was oversubscribed, so these are upper bounds on CPU.
 
 | bench | runs per corner | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 1 (nine settings and the .ac of cs) | 4.2 min | 4.4 min | 4.3 min | 4.5 min |
-| startup | 1 (seven wake-ups) | 15.2 min | 12.3 min | 12.4 min | 12.0 min |
-| count | 1 | about 9 to 11 min at each corner (see below) | | | |
-| divider | 6 at tt and ss_cold; with the mismatch rows 61 at ss_hot and 46 at ff_hot | 1.8 min | 12.6 min | 1.6 min | 12.3 min |
-| powerdown | 1 | 1.1 min | 1.0 min | 0.9 min | 1.2 min |
-| fastcharge | 1 to 3 (with the supply rows) | under 1 min | under 1 min | under 1 min | under 1 min |
-| faults | tuning and divider_idle again at each corner | 194 s wall for both | | | |
-| huitone_core.toml | DRC, LVS, extraction, core bench at four corners, layout rules, tie fault | 52 s CPU in all | | | |
+| tuning | 1 (nine settings and the .ac of cs) | 4.8 min | 4.6 min | 4.3 min | 4.9 min |
+| startup | 1 (seven wake-ups) | 15.4 min | 12.9 min | 12.3 min | 21.1 min |
+| count | 1 | 12.4 min | 10.7 min | 10.3 min | 14.0 min |
+| divider | 6 at tt, 7 at ss_cold; with the mismatch rows 67 at ss_hot and 66 at ff_hot | 2.3 min | 18.3 min | 2.6 min | 23.7 min |
+| powerdown | 1 | 1.4 min | 1.0 min | 1.2 min | 1.6 min |
+| fastcharge | 1 to 2 (with the supply rows) | under 0.2 min | under 0.2 min | under 0.2 min | under 0.2 min |
+| faults | tuning and divider_idle again | 235 s wall for both | | | |
+| huitone_core.toml | DRC, LVS, extraction, core bench at four corners, layout rules, tie fault | 26 s wall in all | | | |
 
 Before this, CI took about 300 CPU minutes (38 minutes on 8 cores). The start-up and count decks now run on trap, with tank noise in 200 ps steps and `.save` of only what their scripts read, and the macro simulates a merged extracted core netlist instead of Magic's netlist of separate fingers, which ran about four times slower.

@@ -85,4 +85,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Open
 
-- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse, and a band 0 deck cut from the drift bench then read 1.62 MHz at ff_hot and 0.39% at ss_cold. The whole `make drift` on that netlist is not recorded yet, so both rows stay open.
+- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse. Run D1 of `make drift` on that netlist then read 0.03 to 0.90 MHz and 0.40 to 0.73% in three of its four cases, and a band 0 deck cut from the drift bench read 1.62 MHz at ff_hot, the fourth case, which run D1 had not finished. At ff_hot the channels still creep up 16 mV over the 10 us, and the path that rectifies them is not found yet.
