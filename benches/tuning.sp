@@ -38,6 +38,11 @@ chold_n xdut.tank_n vdd {hold}
 * transient simulation is noiseless, so the tank starts from 1 mV
 .ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
 
+* trap with an 8 ps cap in place of the configuration's gear at a fixed 4 ps:
+* at tt, bands 0 and 3, it read the same frequency and swing in 59% of the
+* time, 4 and 2 MHz under a 1 ps, reltol 1e-5 run
+.options method=trap
+
 * only what the script reads
 .save v(xdut.tank_p) v(xdut.tank_n) v(xdut.cs) v(outp) v(outn) i(vsupply)
 .save v(xdut.vvar_p) v(xdut.vvar_n) v(vtune) v(band0) v(band1)
@@ -62,7 +67,7 @@ foreach file $files
   reset
 
   * 40 ns from the operating point, the last 20 ns kept
-  tran 4p 40n 20n
+  tran 4p 40n 20n 8p
 
   let tank_p = v(xdut.tank_p)
   let tank_n = v(xdut.tank_n)
