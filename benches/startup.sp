@@ -28,16 +28,14 @@ xdut vdd 0 en tm band0 band1 vtune iref outp outn divclk huitone_analog
 cmixer_p outp 0 100f
 cmixer_n outn 0 100f
 
-* seeded tank noise, 4kT/Rp with Rp of 300 ohm and a noise factor of 2, about
-* 10 pA/rtHz; without it a tank that waits for its tail current starts only
-* from round-off. Each sample is a breakpoint, so the samples are 200 ps
-* apart, with the sigma that keeps the density near the oscillation frequency.
-* The noise is gated by en, so that a dead tank does not ring on it through a
-* sleep, and it is a current into 1 ohm, because a trrandom voltage source
-* stopped the run at its first sample with 'timestep too small'
-inoise 0 noise dc 0 trrandom(2 200p 0 0.775u 0)
-rnoise noise 0 1
-bnoise xdut.tank_p xdut.tank_n i = v(noise) * v(en) / {vdd}
+* tank noise, 4kT/Rp with Rp of 300 ohm and a noise factor of 2, about
+* 10 pA/rtHz, as a sum of 180 sines at random frequencies and phases between
+* 1.6 and 3.4 GHz; without it a tank that waits for its tail current starts
+* only from round-off. A trrandom source put a breakpoint at every sample, which
+* cost a third of the run through the sleeps. The noise is gated by en, so that
+* a dead tank does not ring on it through a sleep
+.include tank_noise.sp
+xnoise xdut.tank_p xdut.tank_n en 0 tank_noise level={vdd}
 
 * transient simulation is noiseless, so the tank starts from 1 mV
 .ic v(xdut.tank_p)={vdd+0.5m} v(xdut.tank_n)={vdd-0.5m}
