@@ -18,9 +18,10 @@ xanalog vdd vss en tm band0 band1 vtune iref outp outn divclk huitone_analog
 * counter logic in d_cosim; the bridges switch at half of vddd with 20 ps
 * edges, because the xspice defaults of 1 ns would swallow the 1.4 ns divided clock
 a_count_in [tclk tm divclk] [tclk_d tm_d divclk_d] count_in
-* the bridge has no input capacitance: the counter's eleven flip-flop clock
-* pins at 3.4 fF, the largest that the kit's Liberty gives sg13g2_dfrbp_1
-cclock_pins divclk vss 37.4f
+* the bridge has no input capacitance: the routed counter puts 3.6 fF of one
+* sg13g2_buf_4's input, the largest of the kit's slow Liberty, and 4.8 fF of
+* its own wire on divclk
+cclock_pins divclk vss 8.4f
 a_count [tclk_d tm_d divclk_d] [tdo_d tvalid_d] count_logic
 a_count_out [tdo_d tvalid_d] [tdo tvalid] count_out
 .model count_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p

@@ -7,6 +7,6 @@ cw_tank_n tank_n vss 20f
 * buffer to mixer and divider, 150 um of metal 3
 cw_out_p outp vss 15f
 cw_out_n outn vss 15f
-* divided clock to eleven counter clock pins, 100 um of metal 2
+* divided clock to the counter, 100 um of metal 2
 cw_divclk divclk vss 40f
 .ends huitone_wires
