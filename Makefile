@@ -5,6 +5,10 @@ BENCHES := tuning startup powerdown divider count
 include mk/cosim.mk
 include mk/layout.mk
 include mk/drift.mk
+include mk/count_ends.mk
+include mk/plots.mk
+include mk/flow.mk
+include mk/logic.mk
 
 .PHONY: all typical test unit signoff crossings clean
 
