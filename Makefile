@@ -9,6 +9,7 @@ include mk/count_ends.mk
 include mk/plots.mk
 include mk/flow.mk
 include mk/logic.mk
+include mk/model.mk
 
 .PHONY: all typical test unit signoff crossings clean
 

@@ -1,0 +1,40 @@
+model blocks: varactor channel capacitance of the core against vtune and channel voltage
+.include model_cells.spice
+.include model_bias.spice
+
+vsupply vdd 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vtune vtune 0 0
+vtank_p tank_p 0 {vdd}
+vtank_n tank_n 0 {vdd}
+
+* the channel driven directly, so the tank current gives the coupling
+vchannel_p vvar_p 0 dc {bias_vvar} ac 1
+vchannel_n vvar_n 0 dc {bias_vvar}
+
+xcore tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt tail_en vdd 0 huitone_core
+xtail tail cs huitone_tail_inductor
+vplate vplate 0 {bias_vplate}
+vfilt filt 0 {bias_filt}
+vtdiode tdiode 0 {bias_tdiode}
+vtail_en tail_en 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach tune 0.0 0.2 0.4 0.6 0.8 1.0 1.2
+  alter vtune dc = $tune
+  foreach channel 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 1.55 1.6
+    alter vchannel_p dc = $channel
+    alter vchannel_n dc = $channel
+    ac lin 1 2.45g 2.45g
+    let channel_susceptance = imag(-i(vchannel_p))
+    let coupling_susceptance = imag(i(vtank_p))
+    wrdata model_varactor_{$tune}_{$channel}.txt channel_susceptance coupling_susceptance
+    destroy all
+  end
+end
+.endc
+.end

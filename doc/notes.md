@@ -57,11 +57,21 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Start-up from round-off.** At ss_cold the tank did not start at band 3 within 560 ns of enable, and at band 0 only after 340 ns, although filt had settled by 200 ns. The 1 mV on the tank had died away while the tail current was still off, and a noiseless transient has nothing else to grow from. The startup and count benches now carry a seeded gaussian noise current across the tank, about 10 pA/rtHz, and ss_cold then settles within 197 ns.
 - **Filter error read during the switch's kick.** Read at the instant the fast-charge pulse falls, |tdiode - filt| was 64 mV at tt, because the opening switch kicks the small tdiode node while C_FILT hardly moves. The error is now read 20 ns later, once tdiode has recovered, which gives 3.0 mV at tt and 1.1 mV at ss_cold.
 
+- **A breakpoint at every noise sample.** The trrandom tank noise of the startup bench put a breakpoint every 200 ps, at which ngspice cuts the step to a tenth and climbs back, so the 2 us sleep, with the tank dead, took about 45,000 of the 79,500 time points of its run at tt. The noise is now a sum of 180 sines at seeded random frequencies and phases between 1.6 and 3.4 GHz with the same density, written by `scripts/tank_noise.py`. On three of the wake-ups at tt the run took 185 s against 268 s, and the settling time moved from 144 to 143 ns. In the count bench the same change saved nothing (599 against 602 s), because the divider's edges set its step, so that bench keeps trrandom.
+- **A large `.ic` moved the frequency.** A 0.25 V differential `.ic` on the tank charged the varactors' coupling MIMs and left the channels about 0.2 V off vvar for microseconds, so a 16 ns sweep run read 2.156 GHz against 2.018 GHz at ss_cold, band 3, vtune 0.1 V. The sweep deck now kicks the tank with 1.5 pC from the operating point and reads 2.025 GHz.
+- **A `.save` card starved `.ac` and `.noise`.** In the phasenoise deck a `.save` of the tank nodes also held for the `.ac` and `.noise` runs, which then had no v(cs) and no noise vectors. The deck saves before each transient and resets afterwards.
+- **Noise counted twice.** ngspice lists each device's total noise and then its generators under the same name with a suffix, so a sum over every `onoise_` vector doubles it. The phasenoise script keeps only the totals.
+- **Tail noise conversion low by 16/9.** The 1/pi^2 conversion of tail noise at 2f0 leaves out the lower sideband that the pair's third harmonic folds in. The estimate uses the commutation coefficient c2 of the pair's switching instead.
+
 ## Counter logic
 
 - **LFSR never seeded in d_cosim.** tm is low from time zero, and Verilator fires an asynchronous reset only on an edge, so with divclk idle during reset the LFSR stayed at 0 and shifted out zeros. The library is built with `--x-initial-edge`, and the cosim test starts divclk 250 ns after tm rises so that this case stays covered.
 - **Library without a name.** vlnggen names its library after the first `.v` file it is given, so SystemVerilog sources gave a bare `.so`. `mk/cosim.mk` renames it.
 - **A one-bit read slip that hides.** Reading tdo one bit late gives the LFSR's previous state whenever its top bit is 0, which is only one count off. The decoder's tests for the sampling edge use a count of 241, where the slip lands far away.
+
+- **Pin beside the power ring.** With the flow's default core margin of 17.5 um, a via stack of the outer ring sat within 0.3 um of divclk's Metal3 pin on the die edge, and detailed routing stalled on one spacing violation through more than 20 repair passes. A margin of 20 um gave 0 violations after four passes.
+- **`$isunknown` in Icarus 13.** `$isunknown` of a concatenation returned 1 with every bit known, so the first reset test counted every sample as unknown. The test compares each output with 0 and 1 instead, and a copy that leaves tdo without reset reads 15 unknowns.
+- **Event blocks at time zero in Verilator.** With `--x-initial-edge` an `always @(event)` block runs once at time zero, which gave a failed check before any count. The checks wait on the event inside `initial forever` loops.
 
 ## Divider
 
