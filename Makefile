@@ -1,6 +1,6 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/huitone.toml
-BENCHES := tuning startup powerdown divider count
+BENCHES := tuning startup fastcharge powerdown divider count phasenoise model logic flow
 
 include mk/cosim.mk
 include mk/layout.mk

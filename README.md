@@ -54,8 +54,9 @@ All devices are sg13_lv, for 1.08 to 1.32 V and -40 to 85 C. The tank coil (2 nH
 | divider | `spice/huitone_divider.sp` | outp outn idiv den divclk |
 | counter | `rtl/huitone_count.sv` | tclk tm divclk tdo tvalid (logic on vddd, in d_cosim through Verilator) |
 | top | `spice/huitone.sp` | huitone_analog (the analog blocks and `spice/huitone_wires.sp`) and huitone (with the counter) |
+| model | `model/huitone.sv` | the pins of huitone, with real-valued supplies, vtune, iref and outputs |
 
-The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. A 0.25 pF MIM at cs and L_TAIL of 2.65 nH resonate the common-source node at twice the nominal frequency. The varactor channels are fed from vvar through 1 MOhm each. vvar comes from a PMOS source follower that replicates the varactor (l 0.5 um, well on vdd) at its mid-curve current density, driven from 0.38 V across rppd, so that the varactor's C-V midpoint stays near vtune 0.4 V at every corner. At every wake-up a one-shot closes S_FC across R_FILT and connects both channels to vvar_boost, a wider copy of the vvar follower. A 5 uA leg charges the one-shot's MIM until the ramp reaches the gate voltage of an NMOS at four times the current density of M_TD, so the pulse follows the time that C_FILT takes to charge to tdiode at any supply, and lengthens where M_TD's gm is lowest. Three inverters square the pulse's end, so the bypass switches open before the boost current is cut. S_FC then opens on slow ramps of both gates towards tdiode. R_FILT is rppd, because the tail mirror's gate current flows through it and rhigh spreads too far over the corners. In power-down the vvar follower's drain opens, so the channels keep their charge, and power-down switches under the tail mirror, the bias legs and the divider's second stage keep the leakage low. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The converter is two opposite-phase mirror-loaded pairs squared by cross-coupled inverters, with a driver sized for 40 fF of wire and eleven flip-flop clock pins. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
+The core takes 4 mA through a 1:40 tail mirror from 100 uA, and the buffer 3 mA. A 0.25 pF MIM at cs and L_TAIL of 2.65 nH resonate the common-source node at twice the nominal frequency. The varactor channels are fed from vvar through 1 MOhm each. vvar comes from a PMOS source follower that replicates the varactor (l 0.5 um, well on vdd) at its mid-curve current density, driven from 0.38 V across rppd, so that the varactor's C-V midpoint stays near vtune 0.4 V at every corner. At every wake-up a one-shot closes S_FC across R_FILT and connects both channels to vvar_boost, a wider copy of the vvar follower. A 5 uA leg charges the one-shot's MIM until the ramp reaches the gate voltage of an NMOS at four times the current density of M_TD, so the pulse follows the time that C_FILT takes to charge to tdiode at any supply, and lengthens where M_TD's gm is lowest. Three inverters square the pulse's end, so the bypass switches open before the boost current is cut. S_FC then opens on slow ramps of both gates towards tdiode. R_FILT is rppd, because the tail mirror's gate current flows through it and rhigh spreads too far over the corners. In power-down the vvar follower's drain opens, so the channels keep their charge, and power-down switches under the tail mirror, the bias legs and the divider's second stage keep the leakage low. The divider and the CML-to-CMOS converter take current only while den (en and tm) is high, and divclk is held low otherwise. The converter is two opposite-phase mirror-loaded pairs squared by cross-coupled inverters, with a driver sized for 40 fF of wire and eleven flip-flop clock pins. The routed counter puts one clock-tree buffer (3.6 fF) and 4.8 fF of its own wire on divclk, and the divider and count benches carry that load behind 100 um of wire. The counter waits 24 tclk cycles after tm rises, counts divided-clock edges for 16 cycles (400 ns), and shifts the 9-bit LFSR state out on tdo, so the count is the tank frequency times 100 ns.
 
 ## Core layout
 
@@ -154,7 +155,7 @@ Two commands, from a clone on a machine with the tools below:
     make typical      # every bench once at the typical corner (the main job)
     make test         # the project's own tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run` installs the packages first). Both build the counter's d_cosim library and the drawn core with its merged extracted netlist first. Three recorded runs stay outside CI: `make crossings` (the shortest benches at the crossings, `signoff/crossings/huitone_crossings.toml`), `make drift` (the running macro over 10 us at ff_hot and ss_cold, `signoff/drift/huitone_drift.toml`, about an hour of one core a run) and `make layout-png`. Its last line is signoff's verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which CI prints.
+`make test` is what CI runs (`.ci/run` installs the packages first). Its last line is signoff's verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`, which CI prints. Both build the counter's d_cosim library and the drawn core with its merged extracted netlist first. Recorded runs stay outside CI, each writing its result, failures too: `make crossings` (the shortest benches at the crossings, `signoff/crossings/huitone_crossings.toml`), `make drift` (the running macro over 10 us at ff_hot and ss_cold, `signoff/drift/huitone_drift.toml`, about an hour of one core a run, into `records/drift.txt`), `make count_ends` (the count at the band ends at ss_cold and ff_hot, into `records/count_ends.txt`), `make model-records` (the model's tuning curves at 1 mV steps, its count at every band code and vtune end, and its start-up over 100 noise seeds, into `records/model_*.txt`), `make plots` (the datasheet's plots, from a sweep of its own in `signoff/sweep/`) and `make layout-png`. `make flow` and `make logic` run the counter's flow and testbenches alone.
 
 ## Tools
 
@@ -162,11 +163,14 @@ Two commands, from a clone on a machine with the tools below:
 |---|---|
 | signoff | the sign-off command that judges every row of the specification (`signoff help`) |
 | ngspice 45 with the kit's OSDI models | every bench |
-| Verilator and ngspice's vlnggen | the counter logic in d_cosim |
+| Verilator and ngspice's vlnggen | the counter logic in d_cosim, the model and the counter's testbench |
+| Icarus Verilog | the model, and the counter's reset test |
+| Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the counter through the kit's stock flow |
 | IHP SG13G2 under `$PDK_ROOT` | devices, corners and mismatch models |
 | Python 3 with NumPy, pytest | the benches' measurement scripts and their tests |
 | GNU make, patch | the build, and signoff's planted faults |
 | KLayout's Python module (`$PYTHON_EXE`) and the kit's PCells | the core layout; `klayout` itself for its picture |
+| matplotlib | the datasheet's plots (`make plots`, outside CI) |
 
 ## Layout of the repository
 
@@ -174,13 +178,16 @@ Two commands, from a clone on a machine with the tools below:
 |---|---|
 | `spice/` | one hand-written subcircuit a block, the lumped coil and tail inductor, the top level and the wire-load estimates |
 | `layout/` | the core layout script and the script of its picture |
-| `mk/` | make fragments for the d_cosim library, the layout and its extraction, and the drift run |
+| `mk/` | make fragments for the d_cosim library, the layout and its extraction, the flow, the logic and model benches, and the recorded runs |
 | `rtl/` | the counter logic and its d_cosim wrapper |
-| `benches/` | plain ngspice decks, one a bench |
+| `model/` | the real-number model of the macro |
+| `flow/` | the counter's configuration and constraints for the stock flow, and the script that runs it |
+| `benches/` | plain ngspice decks, one a bench; the model's block decks and testbench in `benches/model/`, the counter's testbenches in `benches/logic/` |
 | `scripts/` | the measurement scripts that run after the benches |
 | `tests/` | tests of the measurement scripts and of the counter in d_cosim, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the macro and the drawn core, the locked limits and the pending list; the crossings and the drift run in folders of their own, outside CI |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet with its plots, the design review table and the design notes |
+| `records/` | the results of the recorded make targets outside CI |
 
 ## CI time
 
