@@ -126,7 +126,7 @@ Falling en empties the one-shot's capacitor within a few nanoseconds, so a short
 Electrical characteristics
 --------------------------
 
-Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typical models), ss_hot and ss_cold (ss and wcs, 1.08 V, 85 and -40 C) and ff_hot (ff and bcs, 1.32 V, 85 C), with iref at 50 uA and 100 fF on each output. A minimum or maximum is the extreme over the corners that its run covered, and a typical value is the tt figure. "Extracted core" in the source column means transistor-level simulation of the whole macro with the extracted netlist of the drawn core and the schematics of the bias, buffer and divider, which are not drawn yet. No figure comes from the model. The runs are listed under `Runs`_.
+Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typical models), ss_hot and ss_cold (ss and wcs, 1.08 V, 85 and -40 C) and ff_hot (ff and bcs, 1.32 V, 85 C), with iref at 50 uA and 100 fF on each output. A minimum or maximum is the extreme over the corners that its run covered, and a typical value is the tt figure. "Extracted core" in the source column means transistor-level simulation of the whole macro with the extracted netlist of the drawn core and the schematics of the bias, buffer and divider, which are not drawn yet. Only the model's row names the model. The runs are listed under `Runs`_.
 
 .. list-table::
    :header-rows: 1
@@ -280,12 +280,12 @@ Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typi
      - V
      - run H, ff_hot, extracted core
    * - Model frequency against transistors
-     - every band code, tt
+     - every band code, vtune 0.1, 0.55 and 1.0 V, tt
      -
      -
-     -
+     - 0.43
      - percent
-     - model, not yet run
+     - run M1, model against extracted core
 
 Where a row names two runs, the minimum and maximum are the extremes of both. Run H covers the four corners and SW1 covers tt, ss_cold and ff_hot, so a SW1 figure at ss_hot is missing from the extremes. Every row of the specification that these figures answer is met, and the limits are those of ``signoff/huitone.limits.toml``.
 
@@ -500,7 +500,48 @@ The core (pair, varactors, band units, C_FIX, tail mirror with its power-down sw
 Real-number model
 -----------------
 
-The specification asks for a SystemVerilog real-number model of the macro for the chip's simulations, with frequency against vtune and band, amplitude, start-up envelope, power-down and the divided output. Its row (model against transistor frequency within 1% at tt for every band code) is not yet run, so this datasheet has no figure from the model.
+``model/huitone.sv`` is a real-number SystemVerilog model of the macro with the pins of its top level, for the chip's own simulations in Verilator or Icarus. The frequency is that of the 2 nH coil, with its series resistance, against a capacitance for each band code and two varactor branches, each a coupling MIM in series with a channel that keeps its charge over the cycle, solved over the tank swing. The amplitude is 2/pi times the tail current into the tank's losses, limited by the supply. The start-up envelope is the tail current's delay and rise, then growth from a kT/C floor. The supply current ramps between its power-down and enabled values with the tail current, and divclk is the tank divided by four, held low unless tm and en are high and the buffer output exceeds the first divider stage's 0.14 V offset. The counter is ``rtl/huitone_count.sv`` itself.
+
+The model bench fits the parameters at tt from block simulations of the extracted core, the bias, the coil and the buffer, and compares the model with the whole macro on transistors (run M1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Model
+     - Transistors
+     - Unit
+   * - Worst frequency error, every band code at vtune 0.1, 0.55 and 1.0 V
+     - 0.43
+     -
+     - percent
+   * - Smallest band overlap inside 2.35 to 2.55 GHz
+     - 145.9
+     - 141.7
+     - MHz
+   * - Smallest step between adjacent band codes
+     - 85.3
+     - 86.1
+     - MHz
+   * - Smallest tank amplitude, peak differential
+     - 566
+     - 571
+     - mV
+   * - Smallest buffer output, peak differential
+     - 513
+     - 536
+     - mV
+   * - Tank rise from 10% to 90% of final amplitude, from the operating point
+     - 4.38
+     - 5.25
+     - ns
+   * - Power-down current of the blocks it simulates
+     - 0.0135
+     - 0.0135
+     - uA
+
+The model's start-up from enable is 130.6 ns at tt, against 147 ns on transistors in the startup bench (run SU1). Over 100 noise seeds the model's start-up moves by less than 0.1 ns, because the tail current's rise sets it (``records/model_startup.txt``). The model holds the varactor channels' charge within a run, so it has no drift over microseconds.
 
 Runs
 ----
@@ -521,5 +562,7 @@ Runs
      - the pushing bench of the same configuration (``make plots``) at tt with vdd at 1.08, 1.20 and 1.32 V
    * - SU1
      - ``signoff sim signoff/huitone.toml startup --corner tt`` (``make plots``) on the same tree
+   * - M1
+     - ``signoff sim signoff/huitone.toml model --corner tt`` on a clean clone of commit 4baf6d0, 177 s of CPU
    * - PN1
      - ``signoff sim signoff/huitone.toml phasenoise --corner tt`` on commit d9fe0f7 with the benches of this datasheet added, 34 s of one core
