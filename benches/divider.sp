@@ -66,7 +66,10 @@ ctree clock_tree 0 41f
 * rises at the four corners, so that case settles for 100 ns and keeps 32
 .param settle={idle ? 40n : start ? 100n : 24*tcycle}
 .param window={start ? 32 : 64}
-.tran {tcycle/50} {settle + window*tcycle} {settle} {tcycle/20}
+* the run ends 13 ps past the window, off the noise source's 50 ps grid: at
+* 2.2 GHz the window ended on a noise sample, and four mismatch samples stopped
+* there with a time step too small
+.tran {tcycle/50} {settle + window*tcycle + 13p} {settle} {tcycle/20}
 
 * a 20 mV kick on both stages stands in for the mismatch of a real part,
 * because clock noise alone never breaks the symmetry of a simulated latch.

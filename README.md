@@ -137,16 +137,18 @@ The other blocks are not sampled, because their function does not rest on matchi
 
 ## Drift
 
-`make drift` runs the enabled macro for 10 us at ff_hot and ss_cold, at band 3 with vtune 0.1 V and band 0 with vtune 1.0 V, and compares amplitude and frequency 0.5 us after enable with the end of the run (rows drift_amplitude, at most 1%, and drift_frequency, at most 2 MHz, of `signoff/drift/huitone_drift.toml`). Run D1 is `make drift` on a clone of commit 176a6c1, whose bias netlist is the present one, with the extracted core. Its figures below were read from the run folders by the bench's own script while the last case was still running. A run takes 25 to 80 minutes of one core, and ran slower beside the CI runs.
+`make drift` runs the enabled macro for 10 us at ff_hot and ss_cold, at band 3 with vtune 0.1 V and band 0 with vtune 1.0 V, and compares amplitude and frequency 0.5 us after enable with the end of the run (rows drift_amplitude, at most 1%, and drift_frequency, at most 2 MHz, of `signoff/drift/huitone_drift.toml`). Run D2 is `make drift` on a clone of commit e673045, with the extracted core, recorded in `records/drift.txt`. Both rows are met in every case. The runs took 30 to 85 minutes of one core each.
 
-| corner | setting | amplitude, 0.5 us against 10 us | frequency, 0.5 us against 10 us |
-|---|---|---|---|
-| ff_hot | band 3, vtune 0.1 V | 0.73% | 0.90 MHz |
-| ff_hot | band 0, vtune 1.0 V | not finished in run D1 | not finished in run D1 |
-| ss_cold | band 3, vtune 0.1 V | 0.49% | 0.03 MHz |
-| ss_cold | band 0, vtune 1.0 V | 0.40% | 0.26 MHz |
+| corner | setting | amplitude, 0.5 us against 10 us | frequency, 0.5 us against 10 us | amplitude, 40 ns steady run against 10 us | frequency, 40 ns steady run against 10 us |
+|---|---|---|---|---|---|
+| ff_hot | band 3, vtune 0.1 V | 0.72% | 0.81 MHz | 1.22% | 1.99 MHz |
+| ff_hot | band 0, vtune 1.0 V | 0.54% | 1.52 MHz | 0.79% | 1.79 MHz |
+| ss_cold | band 3, vtune 0.1 V | 0.48% | 0.10 MHz | 1.55% | 0.12 MHz |
+| ss_cold | band 0, vtune 1.0 V | 0.39% | 0.22 MHz | 2.57% | 0.14 MHz |
 
-An earlier run on an older bias netlist and the schematic core read 6.22 MHz at ff_hot, band 0 and 1.62% at ss_cold, band 0, both missed. A band 0 deck cut from the drift bench read 1.62 MHz and 0.52% at ff_hot on the present bias netlist, so the case still running is the one with the least margin. Both rows stay in `signoff/pending` until a whole `make drift` is recorded.
+The last two columns compare the startup bench's reference, a 40 ns run from the enabled operating point, with the end of the 10 us run. The macro has settled by 0.5 us after enable, but the 40 ns reference is up to 2.6% off in amplitude, because a run from the operating point starts with the varactor channels and filt at their DC values, not at the values that the running tank pumps them to. The startup bench's 10% band about the final amplitude is therefore placed up to 2.6% off. How far that moves t_settle was not measured, and the worst t_settle is about 290 ns inside its limit. The reference was not changed.
+
+An earlier run on an older bias netlist and the schematic core read 6.22 MHz at ff_hot, band 0 and 1.62% at ss_cold, band 0, both missed, and run D1 on commit 176a6c1 did not finish its last case (`doc/notes.md`).
 
 ## Set-up
 

@@ -63,6 +63,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Noise counted twice.** ngspice lists each device's total noise and then its generators under the same name with a suffix, so a sum over every `onoise_` vector doubles it. The phasenoise script keeps only the totals.
 - **Tail noise conversion low by 16/9.** The 1/pi^2 conversion of tail noise at 2f0 leaves out the lower sideband that the pair's third harmonic folds in. The estimate uses the commutation coefficient c2 of the pair's switching instead.
 
+- **Divider runs that ended on a noise sample.** In run I (commit b88c17e) four of the 80 divider_mismatch runs at 2.2 GHz stopped with a time step too small at 40 ns, their last point, where the window of 88 input cycles ends exactly on the 50 ps grid of the noise sources. The new clock-tree buffer on divclk switched there. The run now ends 13 ps past the window, and the 40 samples at 2.2 GHz at ss_hot and ff_hot gave no error.
+
 ## Counter logic
 
 - **LFSR never seeded in d_cosim.** tm is low from time zero, and Verilator fires an asynchronous reset only on an edge, so with divclk idle during reset the LFSR stayed at 0 and shifted out zeros. The library is built with `--x-initial-edge`, and the cosim test starts divclk 250 ns after tm rises so that this case stays covered.
@@ -95,4 +97,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Open
 
-- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse. Run D1 of `make drift` on that netlist then read 0.03 to 0.90 MHz and 0.40 to 0.73% in three of its four cases, and a band 0 deck cut from the drift bench read 1.62 MHz at ff_hot, the fourth case, which run D1 had not finished. At ff_hot the channels still creep up 16 mV over the 10 us, and the path that rectifies them is not found yet.
+- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse. Run D2 of `make drift` (commit e673045) then read 0.10 to 1.52 MHz and 0.39 to 0.72% in all four cases, all met. At ff_hot, band 0 the channels still creep up 10 mV over the 10 us, and the path that rectifies them is not found yet. The frequency moves 1.52 MHz with it.
+- **Startup reference from the operating point.** The startup bench takes the final amplitude from a 40 ns run from the enabled operating point, which run D2 puts up to 2.6% away from the amplitude 10 us after enable (ss_cold, band 0), because the running tank pumps the varactor channels and filt away from their DC values. The 10% band of t_settle is placed that far off.
+- **Band fault and the model's overlap.** With a band unit's switch gate on band0, the model's band overlap stays positive (32.7 MHz at tt, against 145.9 MHz), and so does the transistors' (24 MHz), because two units switched by one bit still step less than a band's swing. The fault is caught by the model's band step (-130.7 MHz against a row of at least 50 MHz), which is the row that its second fault entry names.
+- **No benefit from the tail resonance in the phase-noise estimate.** The estimate reads -122.1 dBc/Hz with the cs resonance at 1.01 of twice the nominal frequency and -122.7 dBc/Hz with it detuned to 0.57, because the detuned tank swings 20% more. A Leeson-type estimate from .noise at the operating point cannot see the pair's triode loading of the tank, which the resonance removes, so it says nothing for or against the technique.
+
