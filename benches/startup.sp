@@ -33,7 +33,8 @@ cmixer_n outn 0 100f
 * 1.6 and 3.4 GHz; without it a tank that waits for its tail current starts
 * only from round-off. A trrandom source put a breakpoint at every sample, which
 * cost a third of the run through the sleeps. The noise is gated by en, so that
-* a dead tank does not ring on it through a sleep
+* a dead tank does not ring on it through a sleep, and so is the sine in the
+* same subcircuit that holds the time step short while the tank grows from noise
 .include tank_noise.sp
 xnoise xdut.tank_p xdut.tank_n en 0 tank_noise level={vdd}
 

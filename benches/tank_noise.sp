@@ -182,4 +182,6 @@ bnoise plus minus i = v(enable, vss) / {level} * 4.582576e-08 * (
 + sin(2.120593267e+10 * time + 0.172962) +
 + sin(2.124218086e+10 * time + 4.737269) +
 + sin(2.131091206e+10 * time + 4.713996) )
+bpace pace vss v = v(enable, vss) / {level} * sin(1.507964474e+10 * time)
+cpace pace vss 1p
 .ends tank_noise

@@ -11,6 +11,7 @@ LOW_HZ = 1.6e9
 HIGH_HZ = 3.4e9
 SPACING_HZ = 10e6
 SEED = 2
+PACE_HZ = 2.4e9
 
 
 def tones(seed=SEED, low=LOW_HZ, high=HIGH_HZ, spacing=SPACING_HZ):
@@ -39,6 +40,13 @@ def deck(found, peak):
     ]
     terms = [f"+ sin({2 * math.pi * hz:.9e} * time + {phase:.6f})" for hz, phase in found]
     lines += [term + (" +" if index < len(terms) - 1 else " )") for index, term in enumerate(terms)]
+    # the noise response alone is too small to limit the step, and at 200 ps the
+    # growth from noise came out late, so a sine on a dummy node paces the step
+    # as the running tank will, only while enabled
+    lines += [
+        f"bpace pace vss v = v(enable, vss) / {{level}} * sin({2 * math.pi * PACE_HZ:.9e} * time)",
+        "cpace pace vss 1p",
+    ]
     lines.append(".ends tank_noise")
     return "\n".join(lines) + "\n"
 

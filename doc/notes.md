@@ -63,6 +63,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Noise counted twice.** ngspice lists each device's total noise and then its generators under the same name with a suffix, so a sum over every `onoise_` vector doubles it. The phasenoise script keeps only the totals.
 - **Tail noise conversion low by 16/9.** The 1/pi^2 conversion of tail noise at 2f0 leaves out the lower sideband that the pair's third harmonic folds in. The estimate uses the commutation coefficient c2 of the pair's switching instead.
 
+- **Growth from noise under-resolved.** With the multisine nothing cut the step while the tank was still small, so the step grew to the 200 ps cap, under three points a cycle, and the growth from noise came out late: 255 to 271 ns at ss_hot in run I against 196 ns with trrandom in run H, whose breakpoints had kept the step short. Five tone sets, at 10 and 1 MHz spacing, gave 254 to 277 ns, and a 50 ps cap gave 195.7 ns at the cost of the sleeps. A sine on a dummy node, gated by en, now paces the step as the running tank will, and the startup bench reads 195.9 ns at ss_hot.
 - **Divider runs that ended on a noise sample.** In run I (commit b88c17e) four of the 80 divider_mismatch runs at 2.2 GHz stopped with a time step too small at 40 ns, their last point, where the window of 88 input cycles ends exactly on the 50 ps grid of the noise sources. The new clock-tree buffer on divclk switched there. The run now ends 13 ps past the window, and the 40 samples at 2.2 GHz at ss_hot and ff_hot gave no error.
 
 ## Counter logic
