@@ -7,13 +7,17 @@ PYTHON_EXE ?= python3
 layout: $(LAYOUT_DIR)/huitone_core.gds
 extract: $(EXTRACT_DIR)/huitone_core_merged.spice
 
-# the kit's PCells load from KLAYOUT_PATH in the klayout module as in the application
+# the kit's PCells load from KLAYOUT_PATH in the klayout module as in the application.
+# The PCell library writes its preprocessed modules into the temp folder under
+# fixed names and deletes them, so two builds at once (two faults) broke each
+# other: every build gets a temp folder of its own
 $(LAYOUT_DIR)/huitone_core.gds: layout/huitone_core.py mk/layout.mk
-	mkdir -p $(LAYOUT_DIR)
-	KLAYOUT_PATH=$(LAYOUT_KIT) $(PYTHON_EXE) layout/huitone_core.py $@
+	mkdir -p $(LAYOUT_DIR)/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR)/tmp) KLAYOUT_PATH=$(LAYOUT_KIT) $(PYTHON_EXE) layout/huitone_core.py $@
 
 layout-png: $(LAYOUT_DIR)/huitone_core.gds
-	KLAYOUT_PATH=$(LAYOUT_KIT) GDS=$< PNG=doc/huitone_core.png klayout -zz -r layout/core_png.py
+	mkdir -p $(LAYOUT_DIR)/tmp
+	TMPDIR=$(abspath $(LAYOUT_DIR)/tmp) KLAYOUT_PATH=$(LAYOUT_KIT) GDS=$< PNG=doc/huitone_core.png klayout -zz -r layout/core_png.py
 
 # with the merged netlist named in the configuration, signoff extract copies that one, so
 # merged is emptied for Magic's own, which is kept under a name of its own

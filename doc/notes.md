@@ -25,6 +25,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Bias NMOS tied only through the substrate.** LVS refused the band units' bias NMOS sources, which reached vss only through their ties. A Metal4 vss trunk from the pair's ties, joined on metal to the switch row's vss bus past the cs MIM, now feeds them.
 - **Spaces beside wide lines.** Dummy gate straps (0.31 um) sat 0.21 um from 2 um drain buses, and a plate stack sat 0.21 um from a switch gate strap. The kit's deck did not flag the first (M1.e over a 2.6 um run); the project's own wide-metal check did. Bus offsets are now 0.22 um and the stack moved by 0.1 um.
 - **Tank top metal over the other node's strap.** A TopMetal1 bar over the opposite C_FIX strap gave 18.9 fF between the tank nodes. It was cut back to short links, which leaves 14.3 fF, of which 8 fF is the C_FIX plates' own edge capacitance.
+- **Two layout builds at once.** In run L (commit 8df8071) the two faults with the band-switch patch rebuilt the layout at the same time, and one build stopped because a module file of the kit's PCell library had vanished. The library writes its preprocessed modules into the temp folder under fixed names and deletes them after loading, so the builds deleted each other's. Each layout build now has a temp folder of its own under build/layout.
 
 ## Buffer
 
