@@ -145,35 +145,35 @@ Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typi
      - 2.475
      -
      - GHz
-     - run H, tt, extracted core
+     - run M, tt, extracted core
    * - Lowest frequency reached
      - band 3, vtune 0.1 V
      - 2.025
      - 2.104
      - 2.198
      - GHz
-     - runs SW1, H, extracted core
+     - runs SW1, M, extracted core
    * - Highest frequency reached
      - band 0, vtune 1.0 V
      - 2.619
      - 2.717
      - 2.814
      - GHz
-     - runs H, SW1, extracted core
+     - runs M, SW1, extracted core
    * - Smallest overlap of adjacent bands
      - inside 2.35 to 2.55 GHz
      - 135
      -
      -
      - MHz
-     - run H, ss_hot, extracted core
+     - run M, ss_hot, extracted core
    * - Smallest step between adjacent band codes
      - equal vtune
      - 84.5
      -
      -
      - MHz
-     - run H, ss_cold, extracted core
+     - run M, ss_cold, extracted core
    * - Tuning slope
      - band 1, vtune 0.5 to 0.6 V
      -
@@ -194,28 +194,28 @@ Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typi
      - 147
      - 206
      - ns
-     - runs SU1, H, extracted core
+     - runs SU1, M, extracted core
    * - Frequency error 0.5 us after enable
      - against the settled frequency
      -
      -
-     - 2.91
+     - 3.16
      - MHz
-     - run H, ff_hot, extracted core
+     - run M, ff_hot, extracted core
    * - Fast-charge pulse over the charge time of C_FILT and the channels
      -
      - 1.27
      -
      -
      -
-     - run H, ff_hot at 1.08 V, extracted core
+     - run M, ff_hot at 1.08 V, extracted core
    * - Buffer output, peak differential
      - 100 fF on each side
      - 440
      - 536 to 590
      - 603
      - mV
-     - runs H, SW1, extracted core
+     - runs M, SW1, extracted core
    * - Enabled power, divider off
      - every band code and vtune
      - 6.79
@@ -229,21 +229,21 @@ Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typi
      -
      - 0.896
      - uA
-     - run H, ff_hot, extracted core
+     - run M, ff_hot, extracted core
    * - Divider input range
      - 0 errors, every corner, 20 mismatch samples at ss_hot and ff_hot
      - 2.1
      -
      - 2.9
      - GHz
-     - run H, extracted core
+     - run M, extracted core
    * - Count error, nominal setting
      - en and tm raised together
      -
      -
-     - 0.25
+     - 0.27
      - counts
-     - run H, extracted core
+     - run M, ss_hot, extracted core
    * - Count error, band ends
      - band 3 at vtune 0.1 V and band 0 at 1.0 V, ss_cold and ff_hot
      -
@@ -264,21 +264,21 @@ Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typi
      - 1.012
      - 1.012
      -
-     - run H, extracted core
+     - run M, extracted core
    * - Largest gate voltage of a tank device
      -
      -
      -
      - 1.34
      - V
-     - run H, ff_hot, extracted core
+     - run M, ff_hot, extracted core
    * - Largest drain-source voltage of a tank device
      -
      -
      -
      - 1.25
      - V
-     - run H, ff_hot, extracted core
+     - run M, ff_hot, extracted core
    * - Model frequency against transistors
      - every band code, vtune 0.1, 0.55 and 1.0 V, tt
      -
@@ -287,7 +287,7 @@ Conditions are the corners of the sign-off configuration: tt (1.20 V, 27 C, typi
      - percent
      - run M1, model against extracted core
 
-Where a row names two runs, the minimum and maximum are the extremes of both. Run H covers the four corners and SW1 covers tt, ss_cold and ff_hot, so a SW1 figure at ss_hot is missing from the extremes. Every row of the specification that these figures answer is met, and the limits are those of ``signoff/huitone.limits.toml``.
+Where a row names two runs, the minimum and maximum are the extremes of both. Run M covers the four corners and SW1 covers tt, ss_cold and ff_hot, so a SW1 figure at ss_hot is missing from the extremes. Every row of the specification that these figures answer is met, and the limits are those of ``signoff/huitone.limits.toml``.
 
 Phase noise
 -----------
@@ -434,7 +434,7 @@ tdo and tvalid change on the falling edge of tclk, so the tester samples both on
 
 The gate is internal and is drawn for reference. A tilde marks cycles left out.
 
-The count has been checked against the frequency measured from the tank over the gate window, on transistors with the logic in d_cosim, at the nominal setting at every corner (row count, at most 1 count, worst 0.25 in run H) and at both band ends at ss_cold and ff_hot (run CE1 of ``make count_ends``, extracted core):
+The count has been checked against the frequency measured from the tank over the gate window, on transistors with the logic in d_cosim, at the nominal setting at every corner (row count, at most 1 count, worst 0.25 in run M) and at both band ends at ss_cold and ff_hot (run CE1 of ``make count_ends``, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +552,8 @@ Runs
 
    * - Run
      - What was run
-   * - H
-     - ``bash .ci/run`` on a clean clone of commit 0ea15fa, with ``signoff run`` on both configurations at the four corners, as in the README's results
+   * - M
+     - ``bash .ci/run`` on a clean clone of commit 80ac6c8, with ``signoff run`` on both configurations at the four corners, as in the README's results
    * - CE1
      - ``make count_ends`` (``signoff sim -j 2 signoff/count_ends/huitone_count_ends.toml count``) on commit 5c7a541 with the configurations and benches of this datasheet added, recorded in ``records/count_ends.txt``. The four runs took 5.1 to 11.2 minutes of one core each
    * - SW1

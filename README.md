@@ -71,40 +71,48 @@ The core (pair, varactors, band units, C_FIX, tail mirror with its power-down sw
 
 ## Results
 
-Run H is `bash .ci/run` on a clean clone of commit 0ea15fa, which ends with `signoff run` on both configurations. In it every macro bench simulates the extracted core (the merged netlist of `make extract`, with every capacitor that Magic extracted) and the schematics of the bias, buffer and divider, with the wire-load estimates of `spice/huitone_wires.sp` between the blocks; signoff's table calls this "met on the schematic", because three blocks are not drawn. Each figure is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. `signoff/huitone.toml` ended SIGNOFF OPEN, with only the parts of `signoff/pending` that are not built yet failing, and `signoff/huitone_core.toml` ended SIGNOFF PASS.
+Run M is `bash .ci/run` on a clean clone of commit 80ac6c8, which ends with `signoff run` on both configurations. In it every macro bench simulates the extracted core (the merged netlist of `make extract`, with every capacitor that Magic extracted) and the schematics of the bias, buffer and divider, with the wire-load estimates of `spice/huitone_wires.sp` between the blocks; signoff's table calls this "met on the schematic", because three blocks are not drawn. Each figure is the worst over the four corners (tt; ss_hot and ss_cold, ss and wcs at 1.08 V, 85 and -40 C; ff_hot, ff and bcs at 1.32 V, 85 C) unless the row names one corner. Both `signoff/huitone.toml` and `signoff/huitone_core.toml` ended SIGNOFF PASS, with `signoff/pending` empty.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | 2.475 GHz | tt |
-| settings that oscillate | 8 | 8 | every corner |
-| lowest frequency reached | at most 2.35 GHz | 2.198 GHz | ff_hot |
-| highest frequency reached | at least 2.55 GHz | 2.619 GHz | ss_hot |
-| smallest band overlap | at least 0 MHz | 135 MHz | ss_hot |
-| smallest step between adjacent band codes (project row) | at least 50 MHz | 84.5 MHz | ss_cold |
-| start-up to within 10% of final amplitude | at most 500 ns | 206 ns | ff_hot |
-| buffer output, peak differential | at least 400 mV | 440 mV | ss_hot |
-| enabled power, divider off | at most 14 mW | 9.33 mW | tt |
-| power-down current, worst of every reading | at most 2 uA | 0.896 uA | ff_hot |
-| divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner |
-| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 0 in 80 samples | ss_hot, ff_hot |
-| count error, en and tm raised together | at most 1 count | 0.25 | tt |
-| tail resonance over twice the nominal frequency (project row) | 0.9 to 1.1 | 1.007 to 1.012 | every corner |
-| filt against its own settled value when S_FC opens (project row) | at most 5 mV | 1.09 mV | ss_hot |
-| frequency error 0.5 us after enable (project row) | at most 10 MHz | 2.91 MHz | ff_hot |
-| fast-charge pulse over its charge time (project rows) | at least 1.2 | 1.27 | ff_hot at 1.08 V |
-| tail current moved by leakage into filt (project row) | at most 1% | 0.27% | tt |
-| divider errors at 2.1 and 2.9 GHz (project row) | 0 | 0 | every corner |
-| divider from power-on at 0.38 V, 2.7 GHz (project row) | 0 | 0 | ss_hot, ss_cold |
-| divided-clock edges with no input, and under mismatch at ss_hot and ff_hot (project rows) | 0 | 0 | every corner and sample |
-| divided clock's duty error and swing (project rows) | at most 10%, at least 90% | 3.9%, 103.8% | ss_hot, ff_hot |
-| largest gate voltage of a tank device (project row) | at most 1.65 V | 1.34 V | ff_hot |
-| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.25 V | ff_hot |
-| model, logic bench, reset test, flow | | not built, pending | |
-| phase noise at 1 MHz (stretch) | at most -112 dBc/Hz | not built, pending | |
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| nominal frequency (band 1, vtune 0.55 V) | 2.35 to 2.55 GHz | 2.475 GHz | tt | extracted core |
+| settings that oscillate | 8 | 8 | every corner | extracted core |
+| lowest frequency reached | at most 2.35 GHz | 2.198 GHz | ff_hot | extracted core |
+| highest frequency reached | at least 2.55 GHz | 2.619 GHz | ss_hot | extracted core |
+| smallest band overlap | at least 0 MHz | 135 MHz | ss_hot | extracted core |
+| smallest step between adjacent band codes (project row) | at least 50 MHz | 84.5 MHz | ss_cold | extracted core |
+| start-up to within 10% of final amplitude | at most 500 ns | 206 ns | ff_hot | extracted core |
+| buffer output, peak differential | at least 400 mV | 440 mV | ss_hot | extracted core |
+| enabled power, divider off | at most 14 mW | 9.33 mW | tt | extracted core |
+| power-down current, worst of every reading | at most 2 uA | 0.896 uA | ff_hot | extracted core |
+| divider errors at 2.2, 2.45 and 2.7 GHz | 0 | 0 | every corner | schematic |
+| divider errors under mismatch, 20 samples at 2.2 and 2.7 GHz | 0 | 0 in 80 samples | ss_hot, ff_hot | schematic |
+| count error, en and tm raised together | at most 1 count | 0.27 | ss_hot | extracted core |
+| model frequency against transistors, every band code at vtune 0.1, 0.55 and 1.0 V | at most 1% | 0.43% | tt | model against extracted core |
+| model's band overlap and band step (project rows) | at least 0 and 50 MHz | 145.9 and 85.3 MHz | tt | model |
+| counter testbench failures, 2.1 to 2.9 GHz | 0 | 0 | one run | model and RTL |
+| unknown outputs after reset, Icarus | 0 | 0 | one run | RTL |
+| routing violations, setup and hold slack at the slow and fast corners with 5% derate | 0, at least 0, at least 0 | 0, 0.272 ns, 0.118 ns | one run | routed counter |
+| tail resonance over twice the nominal frequency (project row) | 0.9 to 1.1 | 1.007 to 1.012 | every corner | extracted core |
+| filt against its own settled value when S_FC opens (project row) | at most 5 mV | 1.10 mV | ss_hot | extracted core |
+| frequency error 0.5 us after enable (project row) | at most 10 MHz | 3.16 MHz | ff_hot | extracted core |
+| fast-charge pulse over its charge time (project rows) | at least 1.2 | 1.27 | ff_hot at 1.08 V | schematic bias |
+| tail current moved by leakage into filt (project row) | at most 1% | 0.27% | tt | schematic bias |
+| divider errors at 2.1 and 2.9 GHz (project row) | 0 | 0 | every corner | schematic |
+| divider from power-on at 0.38 V, 2.7 GHz (project row) | 0 | 0 | ss_hot, ss_cold | schematic |
+| divided-clock edges with no input, and under mismatch at ss_hot and ff_hot (project rows) | 0 | 0 | every corner and sample | schematic |
+| divided clock's duty error and swing (project rows) | at most 10%, at least 90% | 3.9%, 104.5% | ss_hot, ff_hot | schematic |
+| largest gate voltage of a tank device (project row) | at most 1.65 V | 1.34 V | ff_hot | extracted core |
+| largest drain-source voltage of a tank device (project row) | at most 1.5 V | 1.25 V | ff_hot | extracted core |
+| phase noise at 1 MHz, an estimate from .noise (stretch) | at most -112 dBc/Hz | -122.1 dBc/Hz | tt | extracted core, estimate |
 
-The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist), SIGNOFF PASS in run H, with 8 of 8 settings oscillating at every corner and an area of 54,740 um2. Every planted fault of run H was caught: a band unit's switch gate tied to band0 in the schematic and the layout (band_step fails), the first divider stage without its input offset (divider_idle fails) and a substrate tie left out of the core layout (core_lu_b fails).
+The drawn core signs off alone in `signoff/huitone_core.toml` (DRC, LVS, the own LU.b and wide-metal checks, and core_oscillates on its extracted netlist), SIGNOFF PASS in run M, with 8 of 8 settings oscillating at every corner and an area of 54,740 um2. Every planted fault of run M was caught: a band unit's switch gate tied to band0 in the schematic and the layout (band_step fails, and in the model model_band_step), the first divider stage without its input offset (divider_idle fails), an LFSR tap moved (logic_bench fails) and a substrate tie left out of the core layout (core_lu_b fails). The model's band overlap does not fail under the band fault (32.7 MHz at tt against 145.9 MHz), because two units switched by one bit still step less than a band's swing, so that row is not what catches it (`doc/notes.md`).
 
-Run G, the CI run of the commit before (57a228f), failed on divider_idle_mismatch: one sample at ss_hot made 2 idle edges, which the first stage's larger offset in 0ea15fa repaired (`doc/notes.md`).
+The phase-noise figure is an estimate, not a simulation of phase noise: ngspice has no periodic noise analysis, and the phasenoise bench takes Leeson's form with the noise factor from .noise at the operating point and the tank's Q and amplitude from a transient (`doc/datasheet.rst`). It reads -122.7 dBc/Hz with the tail resonance detuned, so it cannot show the tail filter's benefit.
+
+`signoff run --release` on both configurations (run K, on a clone of commit 23132d6) ended SIGNOFF PASS on both. That commit came before the start-up bench's step pacing and the layout build's own temp folder, so its start-up figures are those of the unpaced bench (271 ns at ss_hot, `doc/notes.md`); every other figure in its table equals run M's. The release run was not repeated on 80ac6c8.
+
+Three CI runs came before run M. Run I (commit b88c17e) failed on four divider_mismatch runs that stopped with a time step too small at their last point, which commit cab0dd6 repaired. Run J (cab0dd6) was green, but its start-up figures came from the unpaced bench. Run L (8df8071) met every row, and failed when two fault builds of the layout at once broke each other, which commit 80ac6c8 repaired (`doc/notes.md`).
 
 ## Crossings
 
@@ -150,6 +158,19 @@ The last two columns compare the startup bench's reference, a 40 ns run from the
 
 An earlier run on an older bias netlist and the schematic core read 6.22 MHz at ff_hot, band 0 and 1.62% at ss_cold, band 0, both missed, and run D1 on commit 176a6c1 did not finish its last case (`doc/notes.md`).
 
+## Count at the band ends
+
+`make count_ends` runs the count bench at band 3 with vtune 0.1 V and band 0 with vtune 1.0 V, at ss_cold and ff_hot, with the logic in d_cosim (`signoff/count_ends/huitone_count_ends.toml`, recorded in `records/count_ends.txt`). Run CE1 is that target on commit 5c7a541, with the extracted core, before divclk's load was taken from the routed counter. Every count is within one of the tank frequency times 100 ns.
+
+| corner | setting | count | tank frequency times 100 ns | error |
+|---|---|---|---|---|
+| ss_cold | band 3, vtune 0.1 V | 202 | 201.81 | 0.19 |
+| ff_hot | band 3, vtune 0.1 V | 219 | 219.17 | 0.17 |
+| ss_cold | band 0, vtune 1.0 V | 262 | 261.96 | 0.04 |
+| ff_hot | band 0, vtune 1.0 V | 282 | 281.41 | 0.59 |
+
+The model's records (`make model-records`, commit 4baf6d0, model figures) give a worst count error of 0.92 over every band code and vtune end at tt, tuning curves at 1 mV steps with Kvco from 2.9 to 496 MHz/V, and a start-up of 130.0 to 130.6 ns over 100 noise seeds.
+
 ## Set-up
 
 Two commands, from a clone on a machine with the tools below:
@@ -193,19 +214,22 @@ Two commands, from a clone on a machine with the tools below:
 
 ## CI time
 
-Run H took 31.9 minutes of wall time on 8 cores and 9,480 s of user plus 55 s of system CPU time (`/usr/bin/time` around `bash .ci/run`, both configurations and every fault): 158.9 CPU minutes. That is over the 150 CPU minutes that a 2-core machine allows within its 2-hour limit, so `ci_two_cores` stays in `signoff/pending`. Two ngspice processes of `make drift` ran beside it for the whole run and one start-up bench for its first 10 minutes, and run G, under a heavier load, read 172.2 CPU minutes, so a share of the excess may be contention. Run F read 148.2 CPU minutes with the core configuration, under two unrelated processes, before the band_step, divider_start and larger bias netlists.
+Run M took 24.0 minutes of wall time on 8 cores and 7,976 s of user plus 70 s of system CPU time (`/usr/bin/time` around `bash .ci/run`, both configurations, every fault and the project's tests): 134.1 CPU minutes, within the 150 that a 2-core machine allows inside its 2-hour limit. Nothing else ran on the machine during it. Run H, before the changes below, took 158.9 CPU minutes beside two drift runs.
 
-The table gives each bench's time per corner in run H, from the time stamps of its run folders. ngspice runs on one thread, but the machine was oversubscribed, so these are upper bounds on CPU.
+The table gives each bench's time per corner in run M, from the time stamps of its run folders. ngspice runs on one thread, and eight runs shared the eight cores, so each is close to its CPU time.
 
 | bench | runs per corner | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 1 (nine settings and the .ac of cs) | 4.8 min | 4.6 min | 4.3 min | 4.9 min |
-| startup | 1 (seven wake-ups) | 15.4 min | 12.9 min | 12.3 min | 21.1 min |
-| count | 1 | 12.4 min | 10.7 min | 10.3 min | 14.0 min |
-| divider | 6 at tt, 7 at ss_cold; with the mismatch rows 67 at ss_hot and 66 at ff_hot | 2.3 min | 18.3 min | 2.6 min | 23.7 min |
-| powerdown | 1 | 1.4 min | 1.0 min | 1.2 min | 1.6 min |
-| fastcharge | 1 to 2 (with the supply rows) | under 0.2 min | under 0.2 min | under 0.2 min | under 0.2 min |
-| faults | tuning and divider_idle again | 235 s wall for both | | | |
-| huitone_core.toml | DRC, LVS, extraction, core bench at four corners, layout rules, tie fault | 26 s wall in all | | | |
+| tuning | 1 (nine settings and the .ac of cs) | 1.8 min | 1.7 min | 1.7 min | 2.0 min |
+| startup | 1 (seven wake-ups) | 10.2 min | 8.9 min | 8.6 min | 13.6 min |
+| count | 1 | 9.7 min | 7.7 min | 7.4 min | 11.2 min |
+| divider | 6 at tt, 7 at ss_cold; with the mismatch rows 67 at ss_hot and 66 at ff_hot | 1.2 min | 11.8 min | 1.6 min | 12.6 min |
+| powerdown | 1 | 0.9 min | 0.7 min | 0.8 min | 1.2 min |
+| fastcharge | 1 to 2 (with the supply rows) | under 0.1 min | under 0.1 min | under 0.1 min | under 0.1 min |
+| phasenoise | 1, tt only | 0.5 min | | | |
+| model | 1, tt only (block runs, 12 macro settings, the model in Verilator and Icarus) | about 3 min (177 s of CPU in run M1) | | | |
+| logic, flow | once, no corner | about 0.6 and 1.1 min (34 and 66 s of CPU, measured alone) | | | |
+| faults | tuning, divider_idle, model and logic again | 265 s wall for all four | | | |
+| huitone_core.toml | DRC, LVS, extraction, core bench at four corners, layout rules, tie fault | about 30 s wall in all | | | |
 
-Before this, CI took about 300 CPU minutes (38 minutes on 8 cores). The start-up and count decks now run on trap, with tank noise in 200 ps steps and `.save` of only what their scripts read, and the macro simulates a merged extracted core netlist instead of Magic's netlist of separate fingers, which ran about four times slower.
+Three bench changes brought the time down from run H. The tuning bench runs on trap with an 8 ps step cap in place of gear at a fixed 4 ps, which read the same frequencies and swing at tt in 59% of the time. The startup bench's tank noise is a seeded multisine in place of trrandom, whose breakpoint at every 200 ps sample set the step through the sleeps, with a gated sine that paces the step while the tank grows from noise (`doc/notes.md`). The divider and count benches load divclk with what the routed counter puts there. Before these, CI took about 300 CPU minutes, and the start-up and count decks were moved to trap, with `.save` of only what their scripts read, and the macro to a merged extracted core netlist.
