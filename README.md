@@ -214,7 +214,7 @@ Two commands, from a clone on a machine with the tools below:
 
 ## CI time
 
-Run M took 24.0 minutes of wall time on 8 cores and 7,976 s of user plus 70 s of system CPU time (`/usr/bin/time` around `bash .ci/run`, both configurations, every fault and the project's tests): 134.1 CPU minutes, within the 150 that a 2-core machine allows inside its 2-hour limit. Nothing else ran on the machine during it. Run H, before the changes below, took 158.9 CPU minutes beside two drift runs.
+Run M took 24.0 minutes of wall time on 8 cores and 7,976 s of user plus 70 s of system CPU time (`/usr/bin/time` around `bash .ci/run`, both configurations, every fault and the project's tests): 134.1 CPU minutes, within the 150 that a 2-core machine allows inside its 2-hour limit. Nothing else ran on the machine during it. Run H, the CI run of commit 0ea15fa before the changes below, took 158.9 CPU minutes beside two drift runs.
 
 The table gives each bench's time per corner in run M, from the time stamps of its run folders. ngspice runs on one thread, and eight runs shared the eight cores, so each is close to its CPU time.
 
@@ -227,9 +227,9 @@ The table gives each bench's time per corner in run M, from the time stamps of i
 | powerdown | 1 | 0.9 min | 0.7 min | 0.8 min | 1.2 min |
 | fastcharge | 1 to 2 (with the supply rows) | under 0.1 min | under 0.1 min | under 0.1 min | under 0.1 min |
 | phasenoise | 1, tt only | 0.5 min | | | |
-| model | 1, tt only (block runs, 12 macro settings, the model in Verilator and Icarus) | about 3 min (177 s of CPU in run M1) | | | |
+| model | 1, tt only (block runs, 12 macro settings, the model in Verilator and Icarus) | about 3 min (177 s of CPU, measured alone on a clone of 4baf6d0) | | | |
 | logic, flow | once, no corner | about 0.6 and 1.1 min (34 and 66 s of CPU, measured alone) | | | |
 | faults | tuning, divider_idle, model and logic again | 265 s wall for all four | | | |
 | huitone_core.toml | DRC, LVS, extraction, core bench at four corners, layout rules, tie fault | about 30 s wall in all | | | |
 
-Three bench changes brought the time down from run H. The tuning bench runs on trap with an 8 ps step cap in place of gear at a fixed 4 ps, which read the same frequencies and swing at tt in 59% of the time. The startup bench's tank noise is a seeded multisine in place of trrandom, whose breakpoint at every 200 ps sample set the step through the sleeps, with a gated sine that paces the step while the tank grows from noise (`doc/notes.md`). The divider and count benches load divclk with what the routed counter puts there. Before these, CI took about 300 CPU minutes, and the start-up and count decks were moved to trap, with `.save` of only what their scripts read, and the macro to a merged extracted core netlist.
+Two bench changes brought the time down from run H. The tuning bench runs on trap with an 8 ps step cap in place of gear at a fixed 4 ps, which read the same frequencies and swing at tt in 59% of the time. The startup bench's tank noise is a seeded multisine in place of trrandom, whose breakpoint at every 200 ps sample set the step through the sleeps, with a gated sine that paces the step while the tank grows from noise (`doc/notes.md`). Before these, CI took about 300 CPU minutes, and the start-up and count decks were moved to trap, with `.save` of only what their scripts read, and the macro to a merged extracted core netlist.
