@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from tuning_figures import supply
 from waveform import WaveformError, crossings, frequency, half_cycle_peaks, read_table, time_mean
 
 SWEEP_FILE = re.compile(r"sweep_band(\d)_vt([0-9.]+)\.txt$")
@@ -41,17 +42,6 @@ def sweep_setting(path, vdd):
         raise WaveformError(f"{path}: mean idd is {current * 1e3:+.4g} mA, so the vdd source absorbs power")
     buffer = table["buffer"]
     return {"ghz": ghz, "buffer_mv": (buffer.max() - buffer.min()) / 2 * 1e3, "power_mw": -current * vdd * 1e3}
-
-
-def supply():
-    text = os.environ.get("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except (TypeError, ValueError):
-        raise WaveformError(f"SIGNOFF_VDD is {text!r}, not a supply voltage") from None
-    if not 0 < vdd < 5:
-        raise WaveformError(f"SIGNOFF_VDD is {vdd} V")
-    return vdd
 
 
 def sweep_files(folder):

@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import phasenoise_figures as phasenoise  # noqa: E402
@@ -16,6 +15,56 @@ from waveform import WaveformError  # noqa: E402
 KELVIN = 300.15
 THERMAL = 4 * 1.380649e-23 * KELVIN
 
+
+# ngspice's raw .noise output for the kit's rppd alone at tt, three points, typed in
+KIT_RPPD_RAW = """Title: huitone phasenoise bench, the kit rppd alone at tt
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 10
+No. Points: 3
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	current-density
+	2	onoise_n.xrppd_check.nr1	voltage-density
+	3	onoise_n.xrppd_check.nr1_body 1/f noise	voltage-density
+	4	onoise_n.xrppd_check.nr1_body thermal noise	voltage-density
+	5	onoise_n.xrppd_check.nr1_end 1 parasitic shot noise	voltage-density
+	6	onoise_n.xrppd_check.nr1_end 1 resistance thermal noise	voltage-density
+	7	onoise_n.xrppd_check.nr1_end 2 parasitic shot noise	voltage-density
+	8	onoise_n.xrppd_check.nr1_end 2 resistance thermal noise	voltage-density
+	9	onoise_spectrum	voltage-density
+Values:
+ 0	9.000000000000000e+05
+	1.783985772361025e-12
+	9.291604307821507e-09
+	0.000000000000000e+00
+	9.228953587542444e-09
+	0.000000000000000e+00
+	7.616844140488893e-10
+	0.000000000000000e+00
+	7.616844133298358e-10
+	9.291604307821507e-09
+ 1	1.000000000000000e+06
+	1.783985772363662e-12
+	9.291604305777899e-09
+	0.000000000000000e+00
+	9.228953585498885e-09
+	0.000000000000000e+00
+	7.616844140488893e-10
+	0.000000000000000e+00
+	7.616844131611689e-10
+	9.291604305777899e-09
+ 2	1.100000000000000e+06
+	1.783985772366576e-12
+	9.291604303519171e-09
+	0.000000000000000e+00
+	9.228953583240210e-09
+	0.000000000000000e+00
+	7.616844140488893e-10
+	0.000000000000000e+00
+	7.616844129747475e-10
+	9.291604303519171e-09
+"""
 
 def write_raw(path, freq, vectors, flags="real"):
     """An ASCII raw file as ngspice's write gives it, one plot."""
@@ -116,8 +165,9 @@ def test_resistor_ratio_of_a_silent_resistor_is_small(tmp_path):
     assert phasenoise.resistor_ratio(phasenoise.read_raw(tmp_path / "r.raw"), KELVIN) < 1e-3
 
 
-def test_read_raw_of_the_kit_rppd():
-    raw = phasenoise.read_raw(CASES / "phasenoise_rppd.raw")
+def test_read_raw_of_the_kit_rppd(tmp_path):
+    (tmp_path / "rppd.raw").write_text(KIT_RPPD_RAW)
+    raw = phasenoise.read_raw(tmp_path / "rppd.raw")
     assert len(raw["frequency"]) == 3
     assert phasenoise.resistor_ratio(raw, KELVIN) == pytest.approx(1.0, abs=0.05)
 
@@ -134,7 +184,7 @@ def test_read_raw_complex_values(tmp_path):
 
 @pytest.mark.parametrize("kind", ["missing", "empty", "cut", "garbled", "count"])
 def test_damaged_raw_fails(tmp_path, kind):
-    text = (CASES / "phasenoise_rppd.raw").read_text()
+    text = KIT_RPPD_RAW
     path = tmp_path / "damaged.raw"
     if kind == "empty":
         path.write_text("")

@@ -5,6 +5,9 @@ vtank_p tank_p 0 dc 0 ac 0.5
 vtank_n tank_n 0 dc 0 ac 0.5 180
 xcoil tank_p tank_n 0 huitone_coil
 
+* only what the script reads
+.save i(vtank_p) i(vtank_n)
+
 .control
 set num_threads=1
 set wr_singlescale

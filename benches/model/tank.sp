@@ -33,6 +33,9 @@ vibuf ibuf 0 {bias_ibuf}
 vden den 0 0
 vidiv idiv 0 0
 
+* only what the script reads
+.save i(vtank_p) i(vtank_n) v(outp) v(outn)
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -20,6 +20,9 @@ vfilt filt 0 {bias_filt}
 vtdiode tdiode 0 {bias_tdiode}
 vtail_en tail_en 0 {vdd}
 
+* only what the script reads
+.save i(vchannel_p) i(vtank_p)
+
 .control
 set num_threads=1
 set wr_singlescale
