@@ -21,6 +21,8 @@ vband1 band1_src 0 {vdd*floor(code/2)}
 rband1 band1_src band1 1k
 vtune tune_src 0 {tune}
 rtune tune_src vtune 1k
+* the loop filter's capacitance, which holds the pin at rf
+cloop vtune 0 10p
 
 * 40 MHz tester reference, 100 ps edges through 50 ohm
 vclock clock_src 0 pulse(0 {vddd} 12.5n 100p 100p 12.4n 25n)

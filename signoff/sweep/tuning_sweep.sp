@@ -20,6 +20,8 @@ vband1 band1_src 0 {vdd*floor(code/2)}
 rband1 band1_src band1 1k
 vtune tune_src 0 {tune}
 rtune tune_src vtune 1k
+* the loop filter's capacitance, which holds the pin at rf
+cloop vtune 0 10p
 
 xdut vdd 0 en tm band0 band1 vtune iref outp outn divclk huitone_analog
 
