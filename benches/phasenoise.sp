@@ -45,9 +45,9 @@ cdetune xdut.cs 0 {max(c_detune, 1e-18)}
 chold_p xdut.tank_p vdd {max(hold, 1e-18)}
 chold_n xdut.tank_n vdd {max(hold, 1e-18)}
 
-* the varactors' control, vtune against the mean of both channels, which
-* moves the frequency by kvco
-bcontrol control 0 v = v(vtune) - (v(xdut.vvar_p) + v(xdut.vvar_n)) / 2
+* the varactors' control, their gates against the mean of both channels,
+* which moves the frequency by kvco
+bcontrol control 0 v = v(xdut.xcore.vtune_gate) - (v(xdut.vvar_p) + v(xdut.vvar_n)) / 2
 
 * the kit's poly resistors alone, for their own noise against 4kT/R
 xrppd_check rppd_check 0 0 rppd w=1u l=20u b=0

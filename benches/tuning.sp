@@ -47,7 +47,7 @@ chold_n xdut.tank_n vdd {hold}
 
 * only what the script reads
 .save v(xdut.tank_p) v(xdut.tank_n) v(xdut.cs) v(outp) v(outn) i(vsupply)
-.save v(xdut.vvar_p) v(xdut.vvar_n) v(vtune) v(band0) v(band1)
+.save v(xdut.vvar_p) v(xdut.vvar_n) v(xdut.xcore.vtune_gate) v(band0) v(band1)
 .save v(xdut.xcore.xband0_plate_p) v(xdut.xcore.xband0_plate_n)
 .save v(xdut.xcore.xband1a_plate_p) v(xdut.xcore.xband1a_plate_n)
 .save v(xdut.xcore.xband1b_plate_p) v(xdut.xcore.xband1b_plate_n)
@@ -77,6 +77,7 @@ foreach file $files
   let idd = i(vsupply)
   let vvar_p = v(xdut.vvar_p)
   let vvar_n = v(xdut.vvar_n)
+  let vtune_gate = v(xdut.xcore.vtune_gate)
   let plate_p_0 = v(xdut.xcore.xband0_plate_p)
   let plate_n_0 = v(xdut.xcore.xband0_plate_n)
   let gate_0 = v(band0)
@@ -86,7 +87,7 @@ foreach file $files
   let plate_p_1b = v(xdut.xcore.xband1b_plate_p)
   let plate_n_1b = v(xdut.xcore.xband1b_plate_n)
   let gate_1b = v(band1)
-  wrdata $file tank_p tank_n cs outp outn idd vvar_p vvar_n vtune plate_p_0 plate_n_0 gate_0 plate_p_1a plate_n_1a gate_1a plate_p_1b plate_n_1b gate_1b
+  wrdata $file tank_p tank_n cs outp outn idd vvar_p vvar_n vtune_gate plate_p_0 plate_n_0 gate_0 plate_p_1a plate_n_1a gate_1a plate_p_1b plate_n_1b gate_1b
 end
 
 * tail resonance at the nominal setting, from the operating point

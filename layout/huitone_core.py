@@ -364,7 +364,17 @@ for sign in (-1, 1):
     vdd_end = abs(tie.center().x) + 0.3
 rect(top, "Metal3", -vdd_end, VDD_LINE[0], vdd_end, VDD_LINE[1])
 rect(top, "Metal4", -vtune_end, VTUNE_LINE[0], vtune_end, VTUNE_LINE[1])
-label(top, "Metal4", "vtune", -vtune_end + 1.0, sum(VTUNE_LINE) / 2)
+
+# r_tune above the left varactor, between the vtune pin and the gates' line
+R_TUNE = (-73.5, 126.0)
+place(top, pcell("rppd", w="2u", l="2u", b=0), db.DCplxTrans(*R_TUNE))
+left, right = R_TUNE[0] + 0.02, R_TUNE[0] + 1.98
+rect(top, "Metal1", left, R_TUNE[1] + 2.13, right, VTUNE_LINE[1])
+stack(top, db.DBox(left, VTUNE_LINE[0], right, VTUNE_LINE[1]), "Metal1", "Metal4")
+rect(top, "Metal4", left, VTUNE_LINE[0], -vtune_end, VTUNE_LINE[1])
+rect(top, "Metal1", left, R_TUNE[1] - 1.2, right, R_TUNE[1] - 0.13)
+stack(top, db.DBox(left, R_TUNE[1] - 1.2, right, R_TUNE[1] - 0.4), "Metal1", "Metal4")
+label(top, "Metal4", "vtune", R_TUNE[0] + 1.0, R_TUNE[1] - 0.8)
 
 # tail mirror: M_TD at the centroid of M_TAIL, power-down switches in the row below
 

@@ -6,7 +6,7 @@ module huitone #(
     parameter real R_COIL_OHM = 3.078,
 
     // differential capacitance and loss beside the varactors, by band code
-    parameter real C_CODE0_F = 1.536e-12,
+    parameter real C_CODE0_F = 1.535e-12,
     parameter real C_CODE1_F = 1.744e-12,
     parameter real C_CODE2_F = 1.952e-12,
     parameter real C_CODE3_F = 2.16e-12,
@@ -16,10 +16,10 @@ module huitone #(
     parameter real G_CODE3_S = 3.809e-4,
 
     // varactor branch, single-ended: coupling mim and channel node
-    parameter real C_COUPLE_F = 6.735e-12,
+    parameter real C_COUPLE_F = 6.734e-12,
     parameter real V_CHANNEL_V = 0.8488,
-    parameter real C_CHANNEL_LOW_F = 2.669e-13,
-    parameter real C_CHANNEL_JUNCTION_F_PER_V = 6.526e-14,
+    parameter real C_CHANNEL_LOW_F = 2.679e-13,
+    parameter real C_CHANNEL_JUNCTION_F_PER_V = 6.527e-14,
     parameter real C_CHANNEL_STEP_F = 1.019e-12,
     parameter real V_CHANNEL_STEP_WIDTH_V = 0.06574,
     parameter real C_CHANNEL_TAIL_F = 3.545e-13,
@@ -34,7 +34,7 @@ module huitone #(
     parameter real V_TAIL_HEADROOM_V = 0.5192,
     parameter real T_BIAS_DELAY_S = 5.477e-8,
     parameter real T_BIAS_RISE_S = 3.23e-8,
-    parameter real V_NOISE_V = 7.004e-5,
+    parameter real V_NOISE_V = 7.003e-5,
     parameter int NOISE_SEED = 1,
 
     // supply
@@ -43,8 +43,8 @@ module huitone #(
 
     // buffer and divider
     parameter real BUFFER_GAIN = 1.311,
-    parameter real V_BUFFER_LIMIT_V = 0.5741,
-    parameter real BUFFER_SHARPNESS = 2.0,
+    parameter real V_BUFFER_LIMIT_V = 0.5745,
+    parameter real BUFFER_SHARPNESS = 3.201,
     parameter real V_BUFFER_COMMON_V = 0.9445,
     // the first divider stage's built-in input offset, a design value, not fitted
     parameter real V_DIVIDER_THRESHOLD_V = 0.14,

@@ -9,7 +9,7 @@ from waveform import WaveformError, report, crossings, frequency, read_table, ti
 BAND_ENDS = [(band, vtune) for band in range(4) for vtune in ("0.1", "1.0")]
 NOMINAL = (1, "0.55")
 UNITS = ("0", "1a", "1b")
-COLUMNS = ["tank_p", "tank_n", "cs", "outp", "outn", "idd", "vvar_p", "vvar_n", "vtune"] + [
+COLUMNS = ["tank_p", "tank_n", "cs", "outp", "outn", "idd", "vvar_p", "vvar_n", "vtune_gate"] + [
     f"{kind}_{unit}" for unit in UNITS for kind in ("plate_p", "plate_n", "gate")]
 
 MIN_SWING = 0.1
@@ -55,7 +55,7 @@ def measure(path, vdd):
     # gate to source and gate to drain of every tank device
     oxide = [table["tank_n"] - table["cs"], table["tank_n"] - table["tank_p"],
              table["tank_p"] - table["cs"], table["tank_p"] - table["tank_n"],
-             table["vtune"] - table["vvar_p"], table["vtune"] - table["vvar_n"]]
+             table["vtune_gate"] - table["vvar_p"], table["vtune_gate"] - table["vvar_n"]]
     drain = [table["tank_p"] - table["cs"], table["tank_n"] - table["cs"]]
     for unit in UNITS:
         gate, plate_p, plate_n = (table[f"{kind}_{unit}"] for kind in ("gate", "plate_p", "plate_n"))

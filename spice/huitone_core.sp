@@ -22,10 +22,17 @@ xrplate_n plate_n plate_bias vss rhigh w=0.5u l=13.5u b=0
 xm1 tank_p tank_n cs vss sg13_lv_nmos w=64u l=0.13u ng=16
 xm2 tank_n tank_p cs vss sg13_lv_nmos w=64u l=0.13u ng=16
 
+* varactor gates behind 290 ohm of their own, so that they ride the
+* channels' common-mode ripple at twice the oscillation frequency whatever
+* holds the pin. Gates held at rf by the driver ran the tank up to 2.3%
+* lower and 21% smaller at mid-range vtune, by an amount that followed the
+* driver's impedance. 290 ohm adds 2.2 nV/rtHz at the gates
+xrtune vtune vtune_gate vss rppd w=2u l=2u b=0
+
 * varactors, gate on vtune, channel ac-coupled and biased at vvar
 * 1.7 pF in inversion per side, a band swing about 1.6 times the unit step
-xvar_p vvar_p vtune vvar_p vdd sg13_lv_pmos w=240u l=0.5u ng=48
-xvar_n vvar_n vtune vvar_n vdd sg13_lv_pmos w=240u l=0.5u ng=48
+xvar_p vvar_p vtune_gate vvar_p vdd sg13_lv_pmos w=240u l=0.5u ng=48
+xvar_n vvar_n vtune_gate vvar_n vdd sg13_lv_pmos w=240u l=0.5u ng=48
 * coupling near four times the varactor maximum, 6.7 pF
 xcc_p tank_p vvar_p cap_cmim w=66.8u l=66.8u
 xcc_n tank_n vvar_n cap_cmim w=66.8u l=66.8u

@@ -47,7 +47,7 @@ def write_setting(folder, setting, ghz=None, tank=0.5, buffer=0.6, current=7.5e-
         "idd": -current * (1 + 0.1 * np.sin(4 * np.pi * ghz * 1e9 * time)),
         "vvar_p": 0.9 + 0.1 * wave,
         "vvar_n": 0.9 - 0.1 * wave,
-        "vtune": np.full_like(time, float(vtune)),
+        "vtune_gate": np.full_like(time, float(vtune)),
     }
     for unit, on in (("0", band & 1), ("1a", band & 2), ("1b", band & 2)):
         if on:

@@ -9,9 +9,11 @@ vtune vtune 0 0
 vtank_p tank_p 0 {vdd}
 vtank_n tank_n 0 {vdd}
 
-* the channel driven directly, so the tank current gives the coupling
-vchannel_p vvar_p 0 dc {bias_vvar} ac 1
-vchannel_n vvar_n 0 dc {bias_vvar}
+* the channels driven directly, so the tank current gives the coupling. They
+* swing in opposite phase, as the tank drives them, which leaves the gates
+* behind r_tune at an ac ground between the two varactors
+vchannel_p vvar_p 0 dc {bias_vvar} ac 0.5
+vchannel_n vvar_n 0 dc {bias_vvar} ac 0.5 180
 
 xcore tank_p tank_n vtune band0 band1 vvar_p vvar_n vplate cs tail tdiode filt tail_en vdd 0 huitone_core
 xtail tail cs huitone_tail_inductor
@@ -33,8 +35,8 @@ foreach tune 0.0 0.2 0.4 0.6 0.8 1.0 1.2
     alter vchannel_p dc = $channel
     alter vchannel_n dc = $channel
     ac lin 1 2.45g 2.45g
-    let channel_susceptance = imag(-i(vchannel_p))
-    let coupling_susceptance = imag(i(vtank_p))
+    let channel_susceptance = imag(-i(vchannel_p)) / 0.5
+    let coupling_susceptance = imag(i(vtank_p)) / 0.5
     wrdata model_varactor_{$tune}_{$channel}.txt channel_susceptance coupling_susceptance
     destroy all
   end
