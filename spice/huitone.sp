@@ -28,3 +28,13 @@ a_count_out [tdo_d tvalid_d] [tdo tvalid] count_out
 .model count_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=20p t_fall=20p
 .model count_logic d_cosim simulation="$ROOT/build/cosim/huitone_count.so" delay=20p
 .ends huitone
+
+* the macro with the counter's routed cells on transistors in place of
+* d_cosim, for the benches that read its supply currents; the deck includes
+* the cells from build/counter (make counter). The routed counter's own wire
+* on divclk is 4.8 fF
+.subckt huitone_transistors vdd vddd vss en tm band0 band1 vtune iref outp outn tclk tdo tvalid
+xanalog vdd vss en tm band0 band1 vtune iref outp outn divclk huitone_analog
+xcounter tclk tm divclk tdo tvalid vddd vss huitone_count_cells
+cclock_wire divclk vss 4.8f
+.ends huitone_transistors
