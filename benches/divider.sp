@@ -51,11 +51,11 @@ xbuffer_diode ibuf ibuf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
 xdivider outp outn idiv den divclk vdd_div 0 huitone_divider
 
 * counter clock, 100 um of wire to the logic, then what the routed counter puts
-* on divclk: 4.8 fF of its own wire and one sg13g2_buf_4, the root of a clock
+* on divclk: 5.8 fF of its own wire and one sg13g2_buf_1, the root of a clock
 * tree that feeds eleven flip-flop clock pins of 2.4 to 2.8 fF and its wire
 cwire_divclk divclk 0 40f
-cwire_logic divclk 0 4.8f
-xclock_root clock_tree divclk vddd 0 sg13g2_buf_4
+cwire_logic divclk 0 5.8f
+xclock_root clock_tree divclk vddd 0 sg13g2_buf_1
 ctree clock_tree 0 41f
 
 * settle 24 input cycles, then keep 64. with no input, one mismatch sample at

@@ -45,6 +45,10 @@ cmixer_n outn 0 100f
 * vector would be kept
 .save i(vsupply) i(vlogic)
 
+* klu: with the counter's cells the default solver spent 118 ms on each of the
+* 1,600 factorizations of an operating point at ss_cold, klu 0.6 ms
+.options klu
+
 .control
 set num_threads=1
 

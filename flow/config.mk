@@ -19,6 +19,12 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# the counter leaks on vddd in power-down: sg13g2_buf_1 clock buffers leak a
+# third of the sg13g2_buf_4 that the flow picks and still meet the 725 MHz
+# divided clock, and the ports need no buffers of their own
+export CTS_BUF_LIST = sg13g2_buf_1
+export DONT_BUFFER_PORTS = 1
+
 # the platform tracks miss the cell grid
 export MAKE_TRACKS = $(HUITONE_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(HUITONE_ROOT)/flow/fastroute.tcl

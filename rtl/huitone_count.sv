@@ -45,10 +45,13 @@ module huitone_count (
             gate  <= step >= GATE_OPEN && step < GATE_CLOSE;
             valid <= step >= LOAD && step <= LAST_BIT;
 
-            // the lfsr has been frozen for three cycles when it is copied
+            // the lfsr has been frozen for three cycles when it is copied.
+            // The register shifts on every other cycle too, zeros before the
+            // copy and after the last bit, where tdo is held low; an enable
+            // would cost a leaking mux2 a bit in power-down
             if (step == LOAD)
                 shift <= lfsr;
-            else if (valid)
+            else
                 shift <= {shift[7:0], 1'b0};
         end
 

@@ -18,10 +18,10 @@ xanalog vdd vss en tm band0 band1 vtune iref outp outn divclk huitone_analog
 * counter logic in d_cosim; the bridges switch at half of vddd with 20 ps
 * edges, because the xspice defaults of 1 ns would swallow the 1.4 ns divided clock
 a_count_in [tclk tm divclk] [tclk_d tm_d divclk_d] count_in
-* the bridge has no input capacitance: the routed counter puts 3.6 fF of one
-* sg13g2_buf_4's input, the largest of the kit's slow Liberty, and 4.8 fF of
-* its own wire on divclk
-cclock_pins divclk vss 8.4f
+* the bridge has no input capacitance: the routed counter puts one
+* sg13g2_buf_1's input on divclk, 2.5 fF in the kit's fast Liberty and 2.1 fF
+* in its slow one, and 5.8 fF of its own wire
+cclock_pins divclk vss 8.3f
 a_count [tclk_d tm_d divclk_d] [tdo_d tvalid_d] count_logic
 a_count_out [tdo_d tvalid_d] [tdo tvalid] count_out
 .model count_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p
@@ -32,9 +32,9 @@ a_count_out [tdo_d tvalid_d] [tdo tvalid] count_out
 * the macro with the counter's routed cells on transistors in place of
 * d_cosim, for the benches that read its supply currents; the deck includes
 * the cells from build/counter (make counter). The routed counter's own wire
-* on divclk is 4.8 fF
+* on divclk is 5.8 fF
 .subckt huitone_transistors vdd vddd vss en tm band0 band1 vtune iref outp outn tclk tdo tvalid
 xanalog vdd vss en tm band0 band1 vtune iref outp outn divclk huitone_analog
 xcounter tclk tm divclk tdo tvalid vddd vss huitone_count_cells
-cclock_wire divclk vss 4.8f
+cclock_wire divclk vss 5.8f
 .ends huitone_transistors
