@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked each case by hand. Rows 14 to 23 come from a later review of the landed schematic with its wire loads (runs outside CI) and rows 24 and 25 from a review of the changed plan by a reviewer given only the specification and the changes. The table keeps every fault that was shown, the change that answers it, and the bench or row that now covers it. Rows and benches are those of ``signoff/huitone.toml`` and the limits it includes.
+The plan was reviewed before design work by reviewers who had no part in it and who worked each case by hand. Rows 14 to 23 come from a later review of the landed schematic with its wire loads (runs outside CI), rows 24 and 25 from a review of the changed plan by a reviewer given only the specification and the changes, and rows 26 and 27 from faults found later in the signed-off macro. The table keeps every fault that was shown, the change that answers it, and the bench or row that now covers it. Rows and benches are those of ``signoff/huitone.toml`` and the limits it includes.
 
 .. list-table::
    :header-rows: 1
@@ -137,5 +137,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - minor
      - The comparator runs at four times m_td's density, so the pulse lengthens where m_td's gm is lowest, with c_os of 2.4 pF, a 60 um S_FC NMOS and twice the channel boost. The pulse ends 206 to 340 ns after enable over the corners and crossings, with a margin of at least 1.27.
      - rows fastcharge_margin (with its supply crossings), startup and startup_freq_error
+   * - 26
+     - With vtune held at RF, the varactor gates lost the channels' 2f0 ripple, and the model was 1.87% off at tt.
+     - serious
+     - R_TUNE (290 Ohm) isolates the gates from the pin. Benches hold the pin with 10 pF.
+     - row model
+   * - 27
+     - The counter's cells on vddd were never counted: the macro drew 2.13 uA in power-down at ff_hot.
+     - serious
+     - Clock tree of sg13g2_buf_1, unbuffered ports, shift register without enable.
+     - row powerdown_macro
 
 A second review of the changed plan, again by a reviewer given only the specification and the changes (the one-shot at four times m_td's density with its squared edge and late boost cut, the 60 um S_FC NMOS, R_FILT of rppd, and the divider's wider first-stage pairs), showed no fault. It ran the fastcharge bench at every corner and crossing (lowest margin 1.27 at ff_hot and 1.08 V), a bias deck of its own for sleeps of 10 and 150 ns and for en falling mid-pulse at ff_hot and 1.08 V and at ss_cold (full pulses, filt within 0.9 mV and the channels within 2.6 mV of settled), the startup bench at ss_cold (settling at most 193 ns), and the divider at ss_hot up to 3.3 GHz with 20 mismatch samples (0 errors). Two side effects break no row and are recorded: the boost's cut kicks vvar down by 57 mV for about 50 ns at ff_hot and 1.08 V, which moves the channels by under 1 mV through their 1 MOhm feeds, and at mos ff with res and cap wcs, -40 C the settled channels sit 7 mV under vvar from varactor gate leakage at vtune 0.1 V, so they relax by that much over about 9 us after each pulse.

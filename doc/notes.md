@@ -15,6 +15,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 - **Tail filter above 2f0.** With an 8 um MIM at cs and 3.5 nH, cs held 0.19 to 0.22 pF and the tail resonated at 5.8 to 6.3 GHz at tt, above every 2f0 in band (4.7 to 5.1 GHz), so cs swung only 37 to 109 mV at 2f0. The MIM at cs is now 0.25 pF, which outweighs the pair's own source capacitance, and L_TAIL is 2.8 nH. The tuning bench's .ac of cs (tank nodes held to vdd, so that the coil's common-mode inductance behind the pair's gates stays out) puts the resonance at 5.054 GHz at tt and 5.247 GHz at ff_hot, 0.997 and 0.980 of twice the nominal frequency (schematic).
 
+- **Tank following the vtune driver at RF.** Every whole-macro bench drove vtune through 1 kOhm with nothing at the pin, so the varactor gates rode the common-mode ripple that the channels carry at twice the oscillation frequency, and the model was compared with that case (0.43% at tt). With the pin held at RF, as a loop filter holds it, the model bench at tt read 1.87% (band 0, vtune 0.55 V: model 2.6038 GHz, transistors 2.5560 GHz with 10 pF at the pin). Scratch runs at tt, band 0, vtune 0.55 V on the extracted core gave 2.5475 GHz and 0.722 V peak differential with the pin on a voltage source against 2.6074 GHz and 0.918 V behind 1 kOhm alone. Two fixes were weighed. An on-chip capacitor at vtune would hold the gates at every drive, but leaves the lower amplitude and a model that must follow the ripple. A resistor of the core's own between the pin and the gates lets them ride the ripple whatever drives the pin: 200, 300 and 500 Ohm kept bands 0 and 3 within 0.1% of the floating case from a voltage source to 1 kOhm at the pin, and cost 2 to 4%, 1 to 2% and under 1% of the floating amplitude. R_TUNE is rppd of 2 x 2 um, 290 Ohm at tt, carries no DC current beyond the varactors' gate leakage, and adds 2.2 nV/rtHz on the varactor control and moves the phase-noise estimate from -122.1 to -120.4 dBc/Hz. The model, whose varactor branch never held the gate, is then within 0.43% at tt with 10 pF at the pin. Its varactor deck had driven one channel alone, which behind R_TUNE no longer leaves the gates at an AC ground (2.91% and a band spread of 199 fF in the fit), so both channels are now driven in opposite phase.
+
 - **Band fault no longer caught.** With the vvar replica the varactor swings each band further, and adjacent bands overlap by 135 MHz and more (run F), so a band unit's switch gate tied to band0 instead of band1 left no gap, and band_overlap passed with that fault. The row band_step now holds the smallest fall in frequency from one code to the next at equal vtune at 50 MHz or more. With the fault it read -132 MHz at tt (tuning bench on the patched copy with its core extracted again), since code 1 then switches in two units and code 2 one.
 
 ## Layout
@@ -77,6 +79,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **`$isunknown` in Icarus 13.** `$isunknown` of a concatenation returned 1 with every bit known, so the first reset test counted every sample as unknown. The test compares each output with 0 and 1 instead, and a copy that leaves tdo without reset reads 15 unknowns.
 - **Event blocks at time zero in Verilator.** With `--x-initial-edge` an `always @(event)` block runs once at time zero, which gave a failed check before any count. The checks wait on the event inside `initial forever` loops.
 
+- **Counter's leakage left out of the power-down current.** The powerdown bench ran the analog blocks on vdd alone and the counter in d_cosim, which draws nothing from vddd, so its cells were never counted. With the routed counter's 133 cells on transistors the macro drew 2.13 uA at ff_hot (vdd 0.896 uA 2 us after en fell, vddd 1.233 uA with tclk low) against 2 uA. Of the vddd share, the 32 sg13g2_dfrbpq_1 leaked 0.63 uA, the eight sg13g2_buf_4 of the clock tree 0.17 uA and the 17 sg13g2_mux2_1 0.17 uA. A clock tree of sg13g2_buf_1, no port buffers and a shift register without its enable (which cost one mux2 a bit) leave 120 cells and 1.003 uA, and the macro 1.899 uA at ff_hot, with setup and hold slack of 0.212 and 0.130 ns. A clock tree of sg13g2_buf_2 left 1.044 uA. The largest share left on vdd is the divider's first stage, 0.21 uA at ff_hot through its clock pairs at 1.1 V drain to source, because its tails have no foot (see the divider's foot below).
+- **Power-down runs too slow with the counter's cells.** With 6,107 equations the default sparse solver spent 118 ms on each of about 1,600 factorizations of an operating point at ss_cold, so one run took 4.3 minutes. The bench runs on KLU (0.6 ms a factorization, 31 s a run), reads the operating-point cases after a 40 ns transient, and starts the after-enable cases from the enabled operating point without kicking the tank, whose picosecond steps took a run at ff_hot past ten minutes. Without the kick the vdd current 2 us after en falls read 0.8960 uA at ff_hot, band 0, against 0.8957 uA with the tank running at 0.98 V before en fell. The four corners took 9.7 CPU minutes.
+
 ## Divider
 
 - **Latches that never resolved.** From the symmetric operating point the latches never left balance, because clock noise is common to both data halves. The bench gives both stages a 20 mV `.ic` kick, as a real part's mismatch would. A 300 mV kick was tried first and charged the second stage's coupling capacitors, which upset it for several ns.
@@ -99,8 +104,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Open
 
-- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse. Run D2 of `make drift` (commit e673045) then read 0.10 to 1.52 MHz and 0.39 to 0.72% in all four cases, all met. At ff_hot, band 0 the channels still creep up 10 mV over the 10 us, and the path that rectifies them is not found yet. The frequency moves 1.52 MHz with it.
+- **Drift over 10 us.** `make drift` on an older bias netlist read 6.2 MHz of frequency drift at ff_hot, band 0, vtune 1.0 V (limit 2 MHz) and 1.62% of amplitude drift at ss_cold, band 0 (limit 1%). Attempt 1 moved the bypass switch's well from vvar to vdd. Attempt 2 squared the pulse's end, cut the boost last and shortened the pulse. Run D2 of `make drift` (commit e673045) then read 0.10 to 1.52 MHz and 0.39 to 0.72% in all four cases, all met. At ff_hot, band 0 the channels still creep up 10 mV over the 10 us, and the path that rectifies them is not found yet. The frequency moves 1.52 MHz with it. Run D3 (commit c55bcb6, with R_TUNE and the pin held at RF) read at most 0.50% and 0.18 MHz at ss_cold, and its ff_hot run had not finished after 180 minutes on a machine shared with CI, so ff_hot stands at D2's figures on the older netlist.
 - **Startup reference from the operating point.** The startup bench takes the final amplitude from a 40 ns run from the enabled operating point, which run D2 puts up to 2.6% away from the amplitude 10 us after enable (ss_cold, band 0), because the running tank pumps the varactor channels and filt away from their DC values. The 10% band of t_settle is placed that far off.
 - **Band fault and the model's overlap.** With a band unit's switch gate on band0, the model's band overlap stays positive (32.7 MHz at tt, against 145.9 MHz), and so does the transistors' (24 MHz), because two units switched by one bit still step less than a band's swing. The fault is caught by the model's band step (-130.7 MHz against a row of at least 50 MHz), which is the row that its second fault entry names.
-- **No benefit from the tail resonance in the phase-noise estimate.** The estimate reads -122.1 dBc/Hz with the cs resonance at 1.01 of twice the nominal frequency and -122.7 dBc/Hz with it detuned to 0.57, because the detuned tank swings 20% more. A Leeson-type estimate from .noise at the operating point cannot see the pair's triode loading of the tank, which the resonance removes, so it says nothing for or against the technique.
-
+- **No benefit from the tail resonance in the phase-noise estimate.** The estimate reads -120.4 dBc/Hz with the cs resonance at 1.01 of twice the nominal frequency and -120.8 dBc/Hz with it detuned to 0.57 (run N of the README), because the detuned tank swings 20% more. A Leeson-type estimate from .noise at the operating point cannot see the pair's triode loading of the tank, which the resonance removes, so it says nothing for or against the technique.
+- **Wiring resistance in the tank.** The core is not drawn for resistance yet. On Magic's RC extraction of the present core (a scratch copy of its configuration with parasitics "rc", then `signoff extract`), an .ac of the tank's load at 2.4 GHz at tt with the tail off read 2.73 mS at band 0 and vtune 0.1 V against 0.04 mS on the capacitance-only extraction, and 0.37 mS against 0.03 mS at vtune 1.0 V, beside about 3.4 mS of the coil's own loss. Shorting the wiring of the varactor gates' line brought 2.73 mS down to 0.67 mS, so the 140 um Metal4 line between the two varactors' gates, which carries their differential current, is most of it. R_TUNE carries none of the tank's current. No row holds this yet, and every figure in the README and the datasheet comes from the capacitance-only netlist.
