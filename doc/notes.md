@@ -109,3 +109,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - **Band fault and the model's overlap.** With a band unit's switch gate on band0, the model's band overlap stays positive (32.7 MHz at tt, against 145.9 MHz), and so does the transistors' (24 MHz), because two units switched by one bit still step less than a band's swing. The fault is caught by the model's band step (-130.7 MHz against a row of at least 50 MHz), which is the row that its second fault entry names.
 - **No benefit from the tail resonance in the phase-noise estimate.** The estimate reads -120.4 dBc/Hz with the cs resonance at 1.01 of twice the nominal frequency and -120.8 dBc/Hz with it detuned to 0.57 (run N of the README), because the detuned tank swings 20% more. A Leeson-type estimate from .noise at the operating point cannot see the pair's triode loading of the tank, which the resonance removes, so it says nothing for or against the technique.
 - **Wiring resistance in the tank.** The core is not drawn for resistance yet. On Magic's RC extraction of the present core (a scratch copy of its configuration with parasitics "rc", then `signoff extract`), an .ac of the tank's load at 2.4 GHz at tt with the tail off read 2.73 mS at band 0 and vtune 0.1 V against 0.04 mS on the capacitance-only extraction, and 0.37 mS against 0.03 mS at vtune 1.0 V, beside about 3.4 mS of the coil's own loss. Shorting the wiring of the varactor gates' line brought 2.73 mS down to 0.67 mS, so the 140 um Metal4 line between the two varactors' gates, which carries their differential current, is most of it. R_TUNE carries none of the tank's current. No row holds this yet, and every figure in the README and the datasheet comes from the capacitance-only netlist.
+- **CI over its CPU budget.** Run N (commit 0820e42) took 239.2 CPU minutes with nothing else running, against the 150 that a 2-core machine allows in two hours. Its tuning, startup, count and divider benches took 1.7 to 1.8 times as long as in run M (134.1 CPU minutes), and the tuning bench took 3.3 minutes at tt on the same machine with run M's netlist, against 1.8 minutes in run M, so the machine's speed is most of the rise. The powerdown bench with the counter's cells took 9.1 minutes over the four corners against 3.6 in run M, and `make counter` adds one run of the flow, about 2 minutes. No cut in CI time has been tried yet.
